@@ -1,0 +1,51 @@
+# NERITE-CLOCK build
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+CELLS := xo_core xo_dac xo_peak xo_comp xo_squarer
+GENERATED_SCH := xschem/xo_core.sch xschem/xo_dac.sch
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist schematics check-schematics lock signoff test clean
+
+all: netlist gmid cosim
+
+include $(wildcard mk/*.mk)
+
+netlist: $(NETLISTS)
+
+# xschem writes no netlist where ~/.xschem is missing, so make it first
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	$(XSCHEM) -o $(dir $@) -N $(notdir $@) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# schematics typed out by their scripts; check-schematics fails when a committed one is stale
+schematics: $(GENERATED_SCH)
+
+xschem/%.sch: xschem/%.py xschem/schematic.py
+	cd xschem && python3 $*.py $*.sch
+
+check-schematics:
+	@for cell in $(GENERATED_SCH:xschem/%.sch=%); do \
+	  (cd xschem && python3 $$cell.py /tmp/check_$$cell.sch) && \
+	  cmp -s xschem/$$cell.sch /tmp/check_$$cell.sch || { echo "stale: xschem/$$cell.sch"; exit 1; }; \
+	done
+
+# main job: the whole circuit at the typical corner
+lock: netlist cosim
+	signoff sim signoff/nerite.toml lock --corner tt --samples 0
+
+signoff: all
+	signoff run signoff/nerite.toml
+
+test: all
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build
