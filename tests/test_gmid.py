@@ -249,7 +249,7 @@ def test_missing_sweep_block_fails():
 def real_table(device, corner):
     path = gmid.table_path(device, corner)
     if not path.exists():
-        pytest.skip(f"{path} not built (make gmid)")
+        pytest.fail(f"{path} not built (make gmid)")
     return Table.load(device, corner)
 
 
@@ -280,3 +280,34 @@ def test_real_pmos_is_weaker_than_nmos():
     nmos = real_table("nmos", "tt").lookup(gm_id=12, l=1e-6, vds=0.6)
     pmos = real_table("pmos", "tt").lookup(gm_id=12, l=1e-6, vds=0.6)
     assert 2 < nmos["id_w"] / pmos["id_w"] < 8
+
+
+# vectorised current lookup
+
+def test_id_w_matches_lookup_vgs(table_file):
+    table = Table.from_csv(table_file)
+    voltages = np.array([0.25, 0.363, 0.5, 0.87])
+    currents = table.id_w(voltages, 0.7e-6, 0.45, 0.1)
+    for vgs, current in zip(voltages, currents):
+        assert current == pytest.approx(table.lookup_vgs(vgs=vgs, l=0.7e-6, vds=0.45, vsb=0.1)["id_w"], rel=1e-9)
+        assert current == pytest.approx(model(0.7e-6, 0.1, 0.45, vgs)[0] / WIDTH, rel=0.01)
+
+
+def test_id_w_outside_sweep_raises(table_file):
+    table = Table.from_csv(table_file)
+    with pytest.raises(TableError, match="vds"):
+        table.id_w(np.array([0.5, 0.6]), 1e-6, np.array([0.6, 1.1]))
+
+
+def test_negative_gm_is_unusable_for_gm_figures(tmp_path):
+    rows = synthetic_rows()
+    for row in rows:
+        if row["vgs"] < 0.05:
+            row["gm"] = -row["gm"]
+            row["gm_id"] = row["gm"] / row["id"]
+            row["gm_gds"] = row["gm"] / row["gds"]
+            row["ft"] = row["gm"] / (2 * math.pi * row["cgg"])
+    table = Table.from_csv(write_table(tmp_path / "gidl.csv", rows))
+    with pytest.raises(TableError, match="not positive"):
+        table.lookup_vgs(vgs=0.02, l=1e-6, vds=0.6)
+    assert table.id_w(0.02, 1e-6, 0.6) == pytest.approx(model(1e-6, 0.0, 0.6, 0.02)[0] / WIDTH, rel=0.01)
