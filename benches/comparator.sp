@@ -31,8 +31,9 @@ Vrst rst_source 0 pulse(0 {vdd} 2u 0.2n 0.2n {2*period-0.2n} 1)
 Xrst det_rst rst_source vdd 0 sg13g2_buf_1
 Xpeak xi det_peak rep_peak det_rst pbias vdd 0 xo_peak
 
-* vref from the microcontroller
-Vref vref_source 0 0.31
+* vref from the microcontroller, set once from the typical run: 0.31 V tripped at 0.306 V, so
+* 0.319 V aims the trip at 0.315 V
+Vref vref_source 0 0.319
 Rref vref_source vref 5k
 
 * sample falls 6 cycles before the strobe, which is high for one cycle, and

@@ -29,8 +29,9 @@ xbstb strobe strobe_a vdd vss sg13g2_buf_1
 
 vdd vdd 0 {vdd}
 ibias ibias 0 10u
-* threshold from the microcontroller through its source resistance
-vthr thr 0 0.31
+* threshold from the microcontroller through its source resistance, aimed at a 0.315 V trip
+* by the typical comparator run
+vthr thr 0 0.319
 rthr thr vref 10k
 * reset released at 0.5 us with a 2 ns edge
 vrst rstd 0 pwl(0 0 0.5u 0 0.502u {vdd})
@@ -56,6 +57,6 @@ save v(xi_die) i(vdd) v(locked) v(amp_low) v(xdut.sample) v(clk_out) v(c0) v(c1)
 tran 0.5n 29u 0 0.5n
 linearize v(xi_die) i(vdd) v(locked) v(amp_low) v(xdut.sample) v(clk_out) v(c0) v(c1) v(c2) v(c3) v(c4)
 wrdata lock.dat v(xi_die) i(vdd) v(locked) v(amp_low) v(xdut.sample) v(clk_out) v(c0) v(c1) v(c2) v(c3) v(c4)
-rusage cputime
+rusage totaltime
 .endc
 .end

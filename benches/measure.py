@@ -105,6 +105,23 @@ def period(time, values, level, start, stop):
     return (edges[-1] - edges[0]) / (len(edges) - 1)
 
 
+def elapsed_seconds(log_path):
+    """Run time that ngspice's 'rusage totaltime' printed into its log."""
+    if not os.path.exists(log_path):
+        raise MeasureError(f"{log_path}: missing")
+    found = []
+    with open(log_path, errors="replace") as log:
+        for line in log:
+            if line.startswith("Total elapsed time (seconds) ="):
+                try:
+                    found.append(float(line.split("=", 1)[1]))
+                except ValueError:
+                    raise MeasureError(f"{log_path}: unreadable run time {line.strip()!r}") from None
+    if len(found) != 1:
+        raise MeasureError(f"{log_path}: {len(found)} run time lines, expected one")
+    return found[0]
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -3,7 +3,7 @@
 
 import math
 
-from gmid import Table
+from gmid import Table, TableError
 
 F_CLOCK = 16e6
 PERIOD = 1 / F_CLOCK
@@ -73,10 +73,15 @@ def rhigh_value(length):
 
 def gm_id_at_width(table, current, width, l, vds):
     """gm/ID at which a device of this width carries the current."""
-    low, high = 3.0, 30.0
+    low, high = 3.0, 40.0
     for _ in range(40):
         middle = 0.5 * (low + high)
-        needed = current / table.lookup(gm_id=middle, l=l, vds=vds)["id_w"]
+        try:
+            needed = current / table.lookup(gm_id=middle, l=l, vds=vds)["id_w"]
+        except TableError:
+            # above the largest gm/ID this corner reaches
+            high = middle
+            continue
         if needed > width:
             high = middle
         else:

@@ -110,3 +110,18 @@ def test_load_wrdata_garbled_fails(tmp_path, text):
 def test_load_wrdata_missing_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.load_wrdata(str(tmp_path / "none.dat"), ["a"])
+
+
+def test_elapsed_seconds(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("No. of Data Rows : 10\nTotal elapsed time (seconds) = 412.5 \n")
+    assert measure.elapsed_seconds(str(path)) == 412.5
+
+
+@pytest.mark.parametrize("text", ["nothing here\n", "Total elapsed time (seconds) = soon\n",
+                                  "Total elapsed time (seconds) = 1\nTotal elapsed time (seconds) = 2\n"])
+def test_elapsed_seconds_garbled_fails(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.elapsed_seconds(str(path))
