@@ -1,5 +1,6 @@
 * comparator: xo_comp trip against rep + vref, kickback, and the trip of xo_peak with xo_comp
-.param period=62.5n amp=0
+.param period=62.5n amp=0 vref_v=0.319
+.csparam vref_v={vref_v}
 
 Vdd vdd 0 {vdd}
 
@@ -33,7 +34,7 @@ Xpeak xi det_peak rep_peak det_rst pbias vdd 0 xo_peak
 
 * vref from the microcontroller, set once from the typical run: 0.31 V tripped at 0.306 V, so
 * 0.319 V aims the trip at 0.315 V
-Vref vref_source 0 0.319
+Vref vref_source 0 {vref_v}
 Rref vref_source vref 5k
 
 * sample falls 6 cycles before the strobe, which is high for one cycle, and
@@ -80,8 +81,8 @@ let k = 0
 while k < 3
   let rep_point = rep_points[k]
   alter vrep dc = rep_point
-  let lower = rep_point + 0.31 - 0.04
-  let upper = rep_point + 0.31 + 0.04
+  let lower = rep_point + vref_v - 0.04
+  let upper = rep_point + vref_v + 0.04
   let n = 0
   while n < 9
     let level = (lower + upper) / 2
@@ -134,13 +135,13 @@ while k < 3
     destroy $curplot
     let n = n + 1
   end
-  if lower < rep_point + 0.31 - 0.039
+  if lower < rep_point + vref_v - 0.039
     let edge_hits = edge_hits + 1
   end
-  if upper > rep_point + 0.31 + 0.039
+  if upper > rep_point + vref_v + 0.039
     let edge_hits = edge_hits + 1
   end
-  let trip_error[k] = ((lower + upper) / 2 - rep_point - 0.31) * 1000
+  let trip_error[k] = ((lower + upper) / 2 - rep_point - vref_v) * 1000
   let k = k + 1
 end
 

@@ -57,6 +57,5 @@ save v(xi_die) i(vdd) v(locked) v(amp_low) v(xdut.sample) v(clk_out) v(c0) v(c1)
 tran 0.5n 29u 0 0.5n
 linearize v(xi_die) i(vdd) v(locked) v(amp_low) v(xdut.sample) v(clk_out) v(c0) v(c1) v(c2) v(c3) v(c4)
 wrdata lock.dat v(xi_die) i(vdd) v(locked) v(amp_low) v(xdut.sample) v(clk_out) v(c0) v(c1) v(c2) v(c3) v(c4)
-rusage totaltime
 .endc
 .end

@@ -105,21 +105,15 @@ def period(time, values, level, start, stop):
     return (edges[-1] - edges[0]) / (len(edges) - 1)
 
 
-def elapsed_seconds(log_path):
-    """Run time that ngspice's 'rusage totaltime' printed into its log."""
-    if not os.path.exists(log_path):
-        raise MeasureError(f"{log_path}: missing")
-    found = []
-    with open(log_path, errors="replace") as log:
-        for line in log:
-            if line.startswith("Total elapsed time (seconds) ="):
-                try:
-                    found.append(float(line.split("=", 1)[1]))
-                except ValueError:
-                    raise MeasureError(f"{log_path}: unreadable run time {line.strip()!r}") from None
-    if len(found) != 1:
-        raise MeasureError(f"{log_path}: {len(found)} run time lines, expected one")
-    return found[0]
+def elapsed_seconds(deck_path, data_path):
+    """Wall time of a run, from its deck being written to its data file being written."""
+    for path in (deck_path, data_path):
+        if not os.path.exists(path):
+            raise MeasureError(f"{path}: missing")
+    seconds = os.path.getmtime(data_path) - os.path.getmtime(deck_path)
+    if seconds < 0:
+        raise MeasureError(f"{data_path} is older than {deck_path}")
+    return seconds
 
 
 def print_figures(figures):

@@ -15,7 +15,7 @@ def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "lock.dat")
     time, nodes = measure.load_wrdata(path, NAMES)
     stop = time[-1]
-    figures = {"run_s": measure.elapsed_seconds(os.path.join(os.path.dirname(path), "run.log"))}
+    figures = {"run_s": measure.elapsed_seconds(os.path.join(os.path.dirname(path), "run.sp"), path)}
 
     # wait length from two successive falls of sample, in clock periods
     falls = measure.crossings(time, nodes["sample"], vdd / 2, "fall")

@@ -113,15 +113,25 @@ def test_load_wrdata_missing_fails(tmp_path):
 
 
 def test_elapsed_seconds(tmp_path):
-    path = tmp_path / "run.log"
-    path.write_text("No. of Data Rows : 10\nTotal elapsed time (seconds) = 412.5 \n")
-    assert measure.elapsed_seconds(str(path)) == 412.5
+    deck, data = tmp_path / "run.sp", tmp_path / "lock.dat"
+    deck.write_text("* deck\n")
+    data.write_text("0 0\n")
+    os.utime(deck, (1000.0, 1000.0))
+    os.utime(data, (1412.5, 1412.5))
+    assert measure.elapsed_seconds(str(deck), str(data)) == pytest.approx(412.5)
 
 
-@pytest.mark.parametrize("text", ["nothing here\n", "Total elapsed time (seconds) = soon\n",
-                                  "Total elapsed time (seconds) = 1\nTotal elapsed time (seconds) = 2\n"])
-def test_elapsed_seconds_garbled_fails(tmp_path, text):
-    path = tmp_path / "run.log"
-    path.write_text(text)
+def test_elapsed_seconds_swapped_fails(tmp_path):
+    deck, data = tmp_path / "run.sp", tmp_path / "lock.dat"
+    deck.write_text("* deck\n")
+    data.write_text("0 0\n")
+    os.utime(deck, (1412.5, 1412.5))
+    os.utime(data, (1000.0, 1000.0))
     with pytest.raises(measure.MeasureError):
-        measure.elapsed_seconds(str(path))
+        measure.elapsed_seconds(str(deck), str(data))
+
+
+def test_elapsed_seconds_missing_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("* deck\n")
+    with pytest.raises(measure.MeasureError):
+        measure.elapsed_seconds(str(tmp_path / "run.sp"), str(tmp_path / "lock.dat"))

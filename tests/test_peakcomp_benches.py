@@ -15,7 +15,8 @@ SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 # xi reaches the pin through 660 ohm and 2 pF
 PIN = 1 / math.sqrt(1 + (2 * math.pi * 16e6 * 660 * 2e-12) ** 2)
-VREF = 0.31
+# the threshold the comparator deck applies
+VREF = float(re.search(r"vref_v=([0-9.]+)", (ROOT / "benches" / "comparator.sp").read_text()).group(1))
 
 # det = rep + gain * crest + bend * (crest - centre)^2, where the crest of xi
 # comes from the mean of its rectified value behind three 50 ns poles, which
