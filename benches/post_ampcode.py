@@ -19,4 +19,5 @@ def main():
     }
 
 
-measure.run(main)
+if __name__ == "__main__":
+    measure.run(main)

@@ -43,4 +43,5 @@ def main():
     return figures
 
 
-measure.run(main)
+if __name__ == "__main__":
+    measure.run(main)

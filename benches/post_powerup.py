@@ -13,4 +13,5 @@ def main():
     return {"settle_us": settle * 1e6, "ring_mv": ring * 1e3}
 
 
-measure.run(main)
+if __name__ == "__main__":
+    measure.run(main)

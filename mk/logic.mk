@@ -14,7 +14,7 @@ COSIM_BUILD   := build/cosim
 
 $(LOGIC_BUILD)/%.vvp: $(LOGIC_TB_DIR)/%.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s $* -o $@ $(LOGIC_RTL) $<
+	iverilog -g2012 -Wall -I $(LOGIC_TB_DIR) -s $* -o $@ $(LOGIC_RTL) $<
 
 # A bench that crashes, hangs or stops before its $finish leaves no log.
 $(LOGIC_BUILD)/%.log: $(LOGIC_BUILD)/%.vvp

@@ -32,7 +32,7 @@ def compiled(tmp_path_factory):
     images = {}
     for bench in BENCHES:
         image = build / f"{bench}.vvp"
-        result = run(["iverilog", "-g2012", "-Wall", "-s", bench, "-o", str(image),
+        result = run(["iverilog", "-g2012", "-Wall", "-I", str(BENCH_DIR), "-s", bench, "-o", str(image),
                       str(RTL), str(BENCH_DIR / f"{bench}.sv")])
         assert result.returncode == 0, result.stdout + result.stderr
         images[bench] = image

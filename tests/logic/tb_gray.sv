@@ -3,25 +3,9 @@
 // Wait counter bench: one register bit per count step (DR10)
 module tb_gray;
 
-  localparam real Period = 62.5;
-  localparam real CmpDelay = 20.0;
   localparam int  CountBits = 20;
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic [3:0] wait_sel = 4'd0;
-  logic       cmp_out = 1'b0;
-  logic       leg_en;
-  logic [4:0] code;
-  logic       locked;
-  logic       amp_low;
-  logic       det_rst;
-  logic       sample;
-  logic       strobe;
-
-  xo_search dut (.*);
-
-  always #(Period / 2) clk = ~clk;
+  `include "harness.svh"
 
   int failures = 0;
   int expect_bits = 1;

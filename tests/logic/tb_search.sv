@@ -3,26 +3,10 @@
 // Search bench: every threshold code, three wait lengths, cycle-exact reference
 module tb_search;
 
-  localparam real Period = 62.5;
-  localparam real CmpDelay = 20.0;
   localparam int  Waits = 6;
   localparam logic [10:0] ResetOutputs = 11'b1_11111_0_0_0_1_0;
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic [3:0] wait_sel = 4'd0;
-  logic       cmp_out = 1'b0;
-  logic       leg_en;
-  logic [4:0] code;
-  logic       locked;
-  logic       amp_low;
-  logic       det_rst;
-  logic       sample;
-  logic       strobe;
-
-  xo_search dut (.*);
-
-  always #(Period / 2) clk = ~clk;
+  `include "harness.svh"
 
   int   failures = 0;
   int   runs = 0;

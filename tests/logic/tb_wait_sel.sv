@@ -3,26 +3,10 @@
 // wait_sel bench: the length is taken at reset release only (DR11)
 module tb_wait_sel;
 
-  localparam real Period = 62.5;
-  localparam real CmpDelay = 20.0;
   localparam int  Waits = 6;
   localparam int  Threshold = 12;
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic [3:0] wait_sel = 4'd0;
-  logic       cmp_out = 1'b0;
-  logic       leg_en;
-  logic [4:0] code;
-  logic       locked;
-  logic       amp_low;
-  logic       det_rst;
-  logic       sample;
-  logic       strobe;
-
-  xo_search dut (.*);
-
-  always #(Period / 2) clk = ~clk;
+  `include "harness.svh"
 
   int failures = 0;
   int expect_scale = 1;
