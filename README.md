@@ -64,7 +64,7 @@ The search at tt, from the lock bench of that run, and the amplitude against cod
 
 ![Amplitude against code at tt](doc/plots/ampcode_tt.png)
 
-Near code 16 Mn's drain reaches its budget of 0.1 V at its current peak, and above it Mn runs into triode at the crest, so the amplitude rises more slowly and code 31 stays at 0.42 V. The window is still crossed near code 15.
+Between codes 12 and 16 Mn's drain falls below its budget of 0.1 V at the current peak, and above that Mn runs into triode at the crest, so the amplitude rises more slowly and code 31 stays at 0.42 V. The trip at 0.315 V still lies near code 17, where the whole circuit locked.
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending` with their reasons. The design review and the run that covers each of its findings are in `doc/design_review.rst`. Design failures met on the way are kept in `doc/failures_*.rst`.
 
