@@ -1,6 +1,9 @@
 Design failures: core, DAC and the whole-circuit benches
 ========================================================
 
+The figures in these notes come from schematic runs of the named benches made
+while designing; the README gives those of the sign-off run.
+
 Mn in triode at lock
 --------------------
 

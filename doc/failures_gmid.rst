@@ -1,6 +1,9 @@
 Design failures: gm/ID tables and xo_squarer
 =============================================
 
+The figures in these notes come from schematic runs of the sweep generator and
+of the squarer benches made while designing.
+
 Negative gm in the tables
 -------------------------
 

@@ -2,7 +2,8 @@ Design failures of xo_peak and xo_comp
 ======================================
 
 These are the faults we met while designing the crest detector and the
-comparator, with their cause and the fix that was kept.
+comparator, with their cause and the fix that was kept. The figures come from
+schematic runs of the detector and comparator benches made while designing.
 
 Replica ripple from the gate bias
 ---------------------------------
