@@ -46,7 +46,7 @@ The project's own rows, from the same run except where marked.
 | DAC floor source's least VSD at code 16 (`ampcode.dac_vsd_min`) | at least 0.2 V | 0.590 | 0.371 | 0.787 | met |
 | Envelope ripple once locked (`lock.ripple_mv`) | at most 5 mV | 0.36 | 0.27 | 0.21 | met |
 | Wait length, `wait_sel` = 1 (`lock.wait_cycles`) | 64 cycles | 64 | | | met |
-| Wall time of one lock run, one ngspice thread, three runs side by side (`lock.run_s`) | | 388 s | 373 s | 401 s | |
+| Wall time of one lock run, one ngspice thread, three runs side by side in `.ci/run` on a clean clone (`lock.run_s`) | | 463 s | 454 s | 474 s | |
 | Squarer hysteresis at xi (`squarer_hyst.hyst_mv`) | at most 10 mV | 4.8 | 7.7 | 4.3 | met |
 | Hysteresis over rms input noise from `.noise`, an estimate (goal) | at least 10 | | | | 128, met |
 | Detector gain (`detector.gain`) | 0.8 to 1.05 | 0.859 | 0.877 | 0.832 | met |
