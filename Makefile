@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 CELLS := xo_core xo_dac xo_peak xo_comp xo_squarer
-GENERATED_SCH := xschem/xo_core.sch xschem/xo_dac.sch
+GENERATED_SCH := xschem/xo_core.sch xschem/xo_dac.sch xschem/xo_peak.sch xschem/xo_comp.sch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist schematics check-schematics lock signoff test clean
@@ -44,7 +44,7 @@ lock: netlist cosim
 signoff: all
 	signoff run signoff/nerite.toml
 
-test: all
+test: all check-schematics
 	python3 -m pytest -q tests
 
 clean:

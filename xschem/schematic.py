@@ -9,6 +9,15 @@ PINS = {
     "capa.sym": {"p": (0, -30), "m": (0, 30)},
 }
 
+# kit standard-cell symbols, pin offsets from the symbol origin
+CELL_PINS = {
+    "inv_1": {"A": (-40, 0), "Y": (40, 0)},
+    "buf_1": {"A": (-40, 0), "X": (40, 0)},
+    "buf_2": {"A": (-40, 0), "X": (40, 0)},
+    "nor2_1": {"A": (-60, -20), "B": (-60, 20), "Y": (60, 0)},
+    "nor3_1": {"A": (-60, -40), "B": (-60, 0), "C": (-60, 40), "Y": (60, 0)},
+}
+
 HEADER = "v {xschem version=3.4.8RC file_version=1.3}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
 
@@ -21,6 +30,7 @@ class Schematic:
             sym = {"in": "ipin.sym", "out": "opin.sym"}.get(direction, "iopin.sym")
             self.lines.append(f"C {{{sym}}} -400 {-150 + 20 * row} 0 0 {{name=p{row} lab={name}}}")
         self.labels = len(ports)
+        self.cells = 0
 
     def text(self, words, x, y):
         words = words.replace("{", "(").replace("}", ")")
@@ -55,6 +65,24 @@ class Schematic:
         self.place("sg13g2_pr/cap_cmim.sym",
                    {"name": name, "model": "cap_cmim", "w": w, "l": l, "m": 1, "spiceprefix": "X"},
                    {"plus": plus, "minus": minus}, why)
+
+    def isolbox(self, name, isosub, nwell, sub, w, l, why):
+        self.place("sg13g2_pr/isolbox.sym",
+                   {"name": name, "model": "isolbox", "w": w, "l": l, "spiceprefix": "X"},
+                   {"isosub": isosub, "nwell": nwell, "sub": sub}, why)
+
+    def stdcell(self, cell, name, nets, why):
+        """Place a kit standard cell in a row of its own above the devices."""
+        x = 300 * (self.cells % 6)
+        y = -700 - 200 * (self.cells // 6)
+        self.cells += 1
+        self.lines.append(f"C {{sg13g2_stdcells/sg13g2_{cell}.sym}} {x} {y} 0 0 "
+                          f"{{name={name} VDD=vdd VSS=vss prefix=sg13g2_ }}")
+        for pin, (dx, dy) in CELL_PINS[cell].items():
+            self.labels += 1
+            self.lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {1 if dx >= 0 else 0} "
+                              f"{{name=l{self.labels} sig_type=std_logic lab={nets[pin]}}}")
+        self.text(why, x - 40, y + 50)
 
     def wire_load(self, name, net, value):
         self.place("capa.sym", {"name": name, "m": 1, "value": value, "footprint": "none",

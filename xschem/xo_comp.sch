@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {xo_comp: flying-cap level shift, StrongARM and latch} -400 -200 0 0 0.2 0.2 {}
+T {xo_comp: flying-cap level shift, StrongARM and latch, typed out by xschem/xo_comp.py} -400 -200 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -150 0 0 {name=p0 lab=det}
 C {ipin.sym} -400 -130 0 0 {name=p1 lab=rep}
 C {ipin.sym} -400 -110 0 0 {name=p2 lab=vref}

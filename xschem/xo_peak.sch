@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {xo_peak: crest detector and replica followers} -400 -200 0 0 0.2 0.2 {}
+T {xo_peak: crest detector and replica followers, typed out by xschem/xo_peak.py} -400 -200 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -150 0 0 {name=p0 lab=xi}
 C {opin.sym} -400 -130 0 0 {name=p1 lab=det}
 C {opin.sym} -400 -110 0 0 {name=p2 lab=rep}
