@@ -35,7 +35,11 @@ Specification rows. The lock, squarer, power-up and rneg figures come from the w
 | Squarer duty cycle, 0.25 / 0.40 V at xi (`squarer.duty_pct`) | 45 to 55% | 50.7 / 50.6 | 51.5 / 51.2 | 49.5 / 49.5 | met |
 | Bias settling after the supply ramp (`powerup.settle_us`) | at most 100 us | 10.1 | 20.2 | 9.9 | met |
 | Ringing with the motional arm removed (`powerup.ring_mv`) | at most 10 mV | 0.0 | 0.0 | 0.0 | met |
-| Model agreement, search logic bench and flow rows | | | | | not built (pending) |
+| Search logic through the stock flow: routing violations (`flow.route_violations`) | 0 | 0 | | | met |
+| Worst setup / hold slack at the slow and fast corners, 5% derate (`flow.setup_slack_ns`, `flow.hold_slack_ns`) | at least 0 ns | 47.56 / 0.129 | | | met |
+| Model agreement and the search logic's bench around the model | | | | | not built (pending) |
+
+The flow rows come from `signoff sim` of the flow bench (`make -s flow`, 601 cells with 47 flip-flops, 7,889 um2 of cells in a 130 by 130 um core); the flow reads timing at its own slow and fast corners.
 
 The project's own rows, from the same run except where marked.
 
