@@ -69,8 +69,8 @@ def crossings(time, values, level, edge):
 
 
 def cycle_peaks(time, values, start, stop, period):
-    """Largest value within each whole period of the window."""
-    count = int(round((stop - start) / period))
+    """Largest value within each whole period of the window; a part period at the end is left out."""
+    count = int((stop - start) / period + 1e-9)
     if count < 1:
         raise MeasureError("window shorter than one period")
     peaks = []

@@ -39,7 +39,7 @@ def main():
         raise measure.MeasureError("run stops too soon after the lock")
     figures["peak_v"] = measure.peak_above_mean(time, nodes["xi"], start, stop)
     figures["idd_ua"] = -1e6 * measure.mean(time, nodes["idd"], lock_edges[0] + CYCLE, lock_edges[0] + 17 * CYCLE)
-    figures["ripple_mv"] = 1e3 * measure.ripple(time, nodes["xi"], stop - 32 * CYCLE, stop, clock)
+    figures["ripple_mv"] = 1e3 * measure.ripple(time, nodes["xi"], stop - 32 * clock, stop, clock)
     return figures
 
 

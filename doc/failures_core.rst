@@ -36,3 +36,13 @@ expression gm C1 C2 / (w^2 (C1 C2 + C0 (C1 + C2))^2) and failed by 5% at
 gm squared term of the exact impedance. The test now compares with the exact
 impedance of the core and C0 (to 0.5%) and keeps the first-order expression
 only as a 6% check at 4.5 mS.
+
+Envelope ripple read from a part period
+---------------------------------------
+
+The first lock run with slow devices and bcs passives reported 95 mV of
+envelope ripple although every crest of the last 32 cycles lay within 1 mV.
+The window was 32 nominal cycles long but was cut into periods of the
+measured clock, which runs 2% fast there, so the last "cycle" was a part
+period without a crest. The window is now 32 measured periods long, and a
+part period at its end is left out; a test plants that case.

@@ -66,6 +66,15 @@ def test_ripple_of_steady_sine_is_small():
     assert measure.ripple(time, values, 16 * PERIOD, 48 * PERIOD, PERIOD) < 1e-4
 
 
+def test_ripple_leaves_out_a_part_period():
+    # a crystal slightly fast of 16 MHz, so the window holds 32.6 of its periods, with the
+    # crest late in each one: a part period at the end would hold no crest
+    fast = PERIOD * 32 / 32.6
+    start, stop = 16 * PERIOD, 48 * PERIOD
+    time, values = sampled(lambda t: 0.3 * math.cos(2 * math.pi * ((t - start) / fast - 0.8)), stop)
+    assert measure.ripple(time, values, start, stop, fast) < 1e-3
+
+
 def test_settle_time_of_exponential():
     tau = 3e-6
     time, values = sampled(lambda t: 0.5 * (1 - math.exp(-t / tau)), 60e-6, step=10e-9)
