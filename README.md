@@ -1,6 +1,6 @@
 # NERITE-CLOCK
 
-NERITE-CLOCK is a 16 MHz Pierce crystal oscillator for a microcontroller, drawn as hard IP on IHP SG13G2 and supplied from the 1.2 V core rail (1.08 to 1.32 V, -40 to 85 C). At power-up it drives the crystal hard, with a 240 uA start-up leg and the whole 5-bit DAC, so that every die starts. A successive-approximation search then switches the leg off and lowers the core current to the smallest DAC code whose amplitude at the crystal input clears a threshold. Each step of the search waits a pin-selected number of clock cycles, so the same logic serves the real crystal and the reduced-Q crystal of the benches.
+NERITE-CLOCK is a 16 MHz Pierce crystal oscillator for a microcontroller, built as hard IP on IHP SG13G2 and supplied from the 1.2 V core rail (1.08 to 1.32 V, -40 to 85 C). At power-up it drives the crystal hard, with a 240 uA start-up leg and the whole 5-bit DAC, so that every die starts. A successive-approximation search then switches the leg off and lowers the core current to the smallest DAC code whose amplitude at the crystal input clears a threshold. Each step of the search waits a pin-selected number of clock cycles, so the same logic serves the real crystal and the reduced-Q crystal of the benches.
 
 ```
               vdd                                  off chip
@@ -70,7 +70,7 @@ The search at tt, from the lock bench of that run, and the amplitude against cod
 
 Between codes 12 and 16 Mn's drain falls below its budget of 0.1 V at the current peak, and above that Mn runs into triode at the crest, so the amplitude rises more slowly and code 31 stays at 0.42 V. The trip at 0.315 V still lies near code 17, where the whole circuit locked.
 
-Rows not yet met, and parts not yet built, are listed in `signoff/pending` with their reasons. The design review and the run that covers each of its findings are in `doc/design_review.rst`. Design failures met on the way are kept in `doc/failures_*.rst`.
+Rows not yet met, and parts not yet built, are listed in `signoff/pending` with their reasons. The design review and the run that covers each of its findings are in `doc/design_review.rst`, and the runs at the crossings of the corners (fast and hot at 1.08 V, passives against transistors) in `doc/crossings.rst`. Design failures met on the way are kept in `doc/failures_*.rst`.
 
 ## Sign-off
 
