@@ -32,7 +32,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l19 sig_type=std_logic lab=nfloor}
 C {lab_pin.sym} 580 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 30 0 1 {name=l21 sig_type=std_logic lab=out}
 C {lab_pin.sym} 620 0 0 1 {name=l22 sig_type=std_logic lab=vdd}
-T {switch held on, same drop as the bit switches} 640 40 0 0 0.2 0.2 {}
+T {switch held on, 60 mV drop at tt, so the floor sees a switch like the bits} 640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mu0_0 l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l24 sig_type=std_logic lab=ibias}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l27 sig_type=std_logic lab=nb0}
 C {lab_pin.sym} 1180 0 0 0 {name=l28 sig_type=std_logic lab=en_n0}
 C {lab_pin.sym} 1220 30 0 1 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1220 0 0 1 {name=l30 sig_type=std_logic lab=vdd}
-T {switch, VSD under 15 mV at its current} 1240 40 0 0 0.2 0.2 {}
+T {switch, W in step with the bit current: 0.1 V drop at tt, 0.15 V at ss_cold, equal in every bit} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mip0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 0 0 0 {name=l32 sig_type=std_logic lab=d0}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 320 220 0 1 {name=l47 sig_type=std_logic lab=nb1}
 C {lab_pin.sym} 280 250 0 0 {name=l48 sig_type=std_logic lab=en_n1}
 C {lab_pin.sym} 320 280 0 1 {name=l49 sig_type=std_logic lab=out}
 C {lab_pin.sym} 320 250 0 1 {name=l50 sig_type=std_logic lab=vdd}
-T {switch, VSD under 15 mV at its current} 340 290 0 0 0.2 0.2 {}
+T {switch, W in step with the bit current: 0.1 V drop at tt, 0.15 V at ss_cold, equal in every bit} 340 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=Mip1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 250 0 0 {name=l52 sig_type=std_logic lab=d1}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 20 470 0 1 {name=l75 sig_type=std_logic lab=nb2}
 C {lab_pin.sym} -20 500 0 0 {name=l76 sig_type=std_logic lab=en_n2}
 C {lab_pin.sym} 20 530 0 1 {name=l77 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 500 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {switch, VSD under 15 mV at its current} 40 540 0 0 0.2 0.2 {}
+T {switch, W in step with the bit current: 0.1 V drop at tt, 0.15 V at ss_cold, equal in every bit} 40 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=Mip2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 500 0 0 {name=l80 sig_type=std_logic lab=d2}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 920 720 0 1 {name=l119 sig_type=std_logic lab=nb3}
 C {lab_pin.sym} 880 750 0 0 {name=l120 sig_type=std_logic lab=en_n3}
 C {lab_pin.sym} 920 780 0 1 {name=l121 sig_type=std_logic lab=out}
 C {lab_pin.sym} 920 750 0 1 {name=l122 sig_type=std_logic lab=vdd}
-T {switch, VSD under 15 mV at its current} 940 790 0 0 0.2 0.2 {}
+T {switch, W in step with the bit current: 0.1 V drop at tt, 0.15 V at ss_cold, equal in every bit} 940 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 750 0 0 {name=Mip3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 720 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 750 0 0 {name=l124 sig_type=std_logic lab=d3}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 1820 1220 0 1 {name=l195 sig_type=std_logic lab=nb4}
 C {lab_pin.sym} 1780 1250 0 0 {name=l196 sig_type=std_logic lab=en_n4}
 C {lab_pin.sym} 1820 1280 0 1 {name=l197 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1820 1250 0 1 {name=l198 sig_type=std_logic lab=vdd}
-T {switch, VSD under 15 mV at its current} 1840 1290 0 0 0.2 0.2 {}
+T {switch, W in step with the bit current: 0.1 V drop at tt, 0.15 V at ss_cold, equal in every bit} 1840 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1250 0 0 {name=Mip4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1220 0 1 {name=l199 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 1250 0 0 {name=l200 sig_type=std_logic lab=d4}
@@ -320,7 +320,7 @@ C {lab_pin.sym} 620 1470 0 1 {name=l211 sig_type=std_logic lab=nleg}
 C {lab_pin.sym} 580 1500 0 0 {name=l212 sig_type=std_logic lab=leg_n}
 C {lab_pin.sym} 620 1530 0 1 {name=l213 sig_type=std_logic lab=out}
 C {lab_pin.sym} 620 1500 0 1 {name=l214 sig_type=std_logic lab=vdd}
-T {leg switch} 640 1540 0 0 0.2 0.2 {}
+T {leg switch, 60 mV drop at tt} 640 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=Mipleg l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 1 {name=l215 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1500 0 0 {name=l216 sig_type=std_logic lab=leg_en}
