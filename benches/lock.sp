@@ -49,7 +49,7 @@ xdut xi_die xo_die ibias vref rst_n ws0 ws1 ws2 ws3 clk_out c0 c1 c2 c3 c4 locke
 xload clk_load clk_out vdd 0 sg13g2_buf_1
 xq xi_pin xo_pin xtal_q30
 
-* reltol 1e-3 halves the run time; against 1e-4 the peak moved by under 1 mV over the first 8 us
+* reltol 1e-3 halves the run time; against 1e-4 the peak between 7 and 8 us moved by under 1 mV
 .option method=gear reltol=1e-3
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ Slow lock bench
 The first lock bench, with the search logic in co-simulation and every block
 as transistors, took about 17 minutes for 29 us at tt with ``reltol=1e-4`` and
 a 0.5 ns step. An 8 us comparison showed that ``reltol=1e-3`` halves the run
-time and moves the peak by under 1 mV, while a 1 ns step limit gains nothing
+time and moves the peak between 7 and 8 us by under 1 mV, while a 1 ns step limit gains nothing
 and the bridges' edge times make no difference. The bench now uses
 ``reltol=1e-3`` and releases reset at 0.5 us.
 
