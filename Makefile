@@ -1,6 +1,8 @@
 # NERITE-CLOCK build
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
+endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
@@ -8,7 +10,7 @@ export TMPDIR := /tmp
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 CELLS := xo_core xo_dac xo_peak xo_comp xo_squarer
-GENERATED_SCH := xschem/xo_core.sch xschem/xo_dac.sch xschem/xo_peak.sch xschem/xo_comp.sch
+GENERATED_SCH := xschem/xo_dac.sch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist schematics check-schematics lock signoff test clean
@@ -25,11 +27,11 @@ build/netlist/%.spice: xschem/%.sch
 	$(XSCHEM) -o $(dir $@) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-# schematics typed out by their scripts; check-schematics fails when a committed one is stale
+# the DAC's regular array is typed out by its script; check-schematics fails when it is stale
 schematics: $(GENERATED_SCH)
 
-xschem/%.sch: xschem/%.py xschem/schematic.py
-	cd xschem && python3 $*.py $*.sch
+xschem/xo_dac.sch: xschem/xo_dac.py
+	cd xschem && python3 xo_dac.py xo_dac.sch
 
 check-schematics:
 	@for cell in $(GENERATED_SCH:xschem/%.sch=%); do \

@@ -1,7 +1,5 @@
 # Search logic: Icarus benches, synthesis check and ngspice co-simulation
 
-PDK_ROOT ?= /opt/pdk
-
 LOGIC_RTL     ?= rtl/xo_search.sv
 LOGIC_TB_DIR  ?= tests/logic
 LOGIC_BUILD   ?= build/logic
