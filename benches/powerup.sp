@@ -1,4 +1,5 @@
-* powerup: bias start-up after a supply ramp at full drive, motional arm removed
+* powerup: bias start-up after a supply ramp at full drive, motional arm removed unless clock = 1
+.param clock=0
 .include $ROOT/spice/nerite_clock.spice
 .include $ROOT/spice/board.spice
 
@@ -29,14 +30,20 @@ xop xo_die xo_pin vdd 0 xo_pad
 xdut xi_die xo_die ibias vref rst_n 0 0 0 0 clk_out c0 c1 c2 c3 c4 locked amp_low vdd 0
 + nerite_clock
 xload clk_load clk_out vdd 0 sg13g2_buf_1
-c0 xi_pin xo_pin 3p
+* Q = 30 crystal; clock = 0 opens its motional arm through 1 Tohm, clock = 1 lets it oscillate so
+* the squarer clocks the negative rail's pump
+.param arm_closed={clock}
+* with the clock running only the rail is read, which settles well inside 25 us
+.param tstop={80u - 55u*arm_closed}
+xq xi_pin xo_pin xtal lm=23.87u cm=6.09p rm={80 + (1 - arm_closed)*1e12}
 
 .option method=gear reltol=1e-4
+.tran 2n {tstop} 0 5n
 .control
 set num_threads=1
-save v(xi_die) v(xdut.xpeak.vb) v(xdut.xsq.sb)
-tran 2n 80u 0 5n
+save v(xi_die) v(xdut.xpeak.vb) v(xdut.xsq.sb) v(xdut.xshift.vneg)
+run
 
-wrdata powerup.dat v(xi_die) v(xdut.xpeak.vb) v(xdut.xsq.sb)
+wrdata powerup.dat v(xi_die) v(xdut.xpeak.vb) v(xdut.xsq.sb) v(xdut.xshift.vneg)
 .endc
 .end

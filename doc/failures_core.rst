@@ -10,12 +10,33 @@ Mn in triode at lock
 The amplitude-against-code run (``ampcode`` bench, schematic) showed Mn's
 drain falling to 0.078 V at tt and 0.019 V at ff_hot at its current peak at
 code 16, against a budget of 0.1 V. At lock xi's mean sits near 0.1 V, and
-the 1 uA sink at the Rb midpoint has no headroom there, so the 0.25 V shift
-shrinks to 0.13 to 0.18 V. The search still locks at every corner, because
-the amplitude keeps rising with the code, but code 31 reaches only 0.39 to
-0.43 V instead of the 0.45 V the plan asks for. This is still open: the
-suggested cure is a sink returned to a small negative rail pumped from the
-squared clock.
+the 1 uA sink at the Rb midpoint, returned to vss, has no headroom there, so
+the 0.25 V shift shrank to 0.13 to 0.18 V. Its current also came from
+``ibias``, so the shift followed rhigh's corner (0.36 V at ss_cold, 0.16 V at
+ff_hot). Code 31 reached only 0.39 to 0.43 V.
+
+The sink now sits in its own block, ``xo_shift``, on a negative rail pumped
+from the logic's clock and clamped by a diode-connected NMOS near -0.3 V, and
+its current is vdd across four rhigh units matched to Rb1. The clamp's VGS
+below vss and the reference diode's VGS above the rail cancel, so the shift
+is nearly the same at every corner (0.584 to 0.593 V with mid at 0.1 V,
+``signoff sim signoff/nerite.toml shift --corner tt,ss_cold,ff_hot``,
+schematic). The mirror ratio was chosen from ampcode runs at 1.08 V at each
+corner (schematic, design runs with the ratio as a deck parameter): at a
+ratio of 1.5 Mn's least drain voltage at code 31 was 0.02 to 0.05 V and code
+31 reached 0.442 V at ss_cold; at 1.8 code 16 kept 0.19 V (ff_hot) and the
+DAC floor kept 0.25 V (ss_cold); at 2.1 the DAC floor fell to 0.14 V at
+ss_cold. The mirror ratio is 1.8.
+
+Code 31 current-limited at ss_cold
+----------------------------------
+
+With the new shift, code 31 at ss_cold gave 0.448 V at a mirror ratio of 1.8
+and 0.446 V at 2.1 (ampcode, schematic, design runs), with Mn's drain well
+clear of triode: the amplitude there is set by the current, and the caps are
+10% high at that corner. The floor of the DAC went from 12 to 13 LSB (52 uA),
+which gave 0.458 V at code 31 and left the floor's headroom at code 16 at
+0.256 V. The search locks one code lower for the same current.
 
 Slow lock bench
 ---------------
@@ -46,3 +67,19 @@ The window was 32 nominal cycles long but was cut into periods of the
 measured clock, which runs 2% fast there, so the last "cycle" was a part
 period without a crest. The window is now 32 measured periods long, and a
 part period at its end is left out; a test plants that case.
+
+Pad diode current read from the whole junction current
+------------------------------------------------------
+
+The first lock run with the drive figures read the xi pad's diode to vss
+through a 0 V source in series and gave a peak of 2.2 uA at full drive. That
+peak fell at xi's zero crossing, not at its trough (-0.48 V), so it was the
+current of the junction capacitance (about 30 fF), which injects no carriers
+into the substrate. At the trough the sampled current was within 0.1 uA of
+zero. The lock bench now saves the kit diode's own current (``id``) and its
+capacitance share (``capcur``) and prints the peak of the difference as
+``diode_full_ua`` and ``diode_locked_ua``, with the whole current beside them
+as ``diode_full_total_ua`` and ``diode_locked_total_ua``. At tt the forward
+conduction is 0.0031 uA at full drive and 1.2e-5 uA once locked
+(``signoff sim signoff/nerite.toml lock --corner tt``, schematic), as the
+diode model's saturation currents give for -0.48 V.

@@ -3,7 +3,8 @@
 + code0 code1 code2 code3 code4 locked amp_low vdd vss
 
 * analog blocks
-xcore xi xo ibias vdd vss xo_core
+xcore xi xo mid vss xo_core
+xshift clk mid vdd vss xo_shift
 xdac ibias leg_en d0 d1 d2 d3 d4 xo vdd vss xo_dac
 xpeak xi det rep det_rst ibias vdd vss xo_peak
 xcomp det rep vref sample strobe cmp_out vdd vss xo_comp

@@ -4,85 +4,80 @@ K {}
 V {}
 S {}
 E {}
-T {xo_core: NMOS Pierce core, typed out by xschem/xo_core.py} -400 -200 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -150 0 0 {name=p0 lab=xi}
-C {iopin.sym} -400 -130 0 0 {name=p1 lab=xo}
-C {ipin.sym} -400 -110 0 0 {name=p2 lab=pbias}
-C {iopin.sym} -400 -90 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -400 -70 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mn l=0.35u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=xo}
-C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=xi}
-C {lab_pin.sym} 20 30 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l9 sig_type=std_logic lab=vss}
-T {gm/ID 15 at 412 uA (tt), 6 mS; slow and hot still near 5 mS, Rneg above 500 ohm} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 300 0 0 0 {name=Rb1 w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 1 {name=l10 sig_type=std_logic lab=xo}
-C {lab_pin.sym} 300 30 0 1 {name=l11 sig_type=std_logic lab=mid}
-T {250 kohm: 1 uA sink drops 0.25 V, xo above xi} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=Rb2 w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -30 0 1 {name=l12 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 600 30 0 1 {name=l13 sig_type=std_logic lab=xi}
-T {250 kohm: gate bias settles in a few us} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Cmid model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 1 {name=l14 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 900 30 0 1 {name=l15 sig_type=std_logic lab=vss}
-T {0.6 pF damps the bias loop against the envelope} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mps l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l17 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 1220 30 0 1 {name=l18 sig_type=std_logic lab=nsd}
-C {lab_pin.sym} 1220 0 0 1 {name=l19 sig_type=std_logic lab=vdd}
-T {one bias unit, 1 uA} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=Mnd l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l20 sig_type=std_logic lab=nsd}
-C {lab_pin.sym} 1480 0 0 0 {name=l21 sig_type=std_logic lab=nsd}
-C {lab_pin.sym} 1520 30 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 0 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {gm/ID 17 at 1 uA, Vdsat near 0.14 V, so the sink holds its current at a low midpoint} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Mnk l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=l24 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 1780 0 0 0 {name=l25 sig_type=std_logic lab=nsd}
-C {lab_pin.sym} 1820 30 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 0 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {level-shift sink, copy of Mnd} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=C1_0 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 1 {name=l28 sig_type=std_logic lab=xi}
-C {lab_pin.sym} 2100 30 0 1 {name=l29 sig_type=std_logic lab=vss}
-T {C1 unit 5.95 pF; C1 with pad and Mn near 15 pF} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=C1_1 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 220 0 1 {name=l30 sig_type=std_logic lab=xi}
-C {lab_pin.sym} 0 280 0 1 {name=l31 sig_type=std_logic lab=vss}
-T {C1 unit 5.95 pF; C1 with pad and Mn near 15 pF} 40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C2_0 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 220 0 1 {name=l32 sig_type=std_logic lab=xo}
-C {lab_pin.sym} 300 280 0 1 {name=l33 sig_type=std_logic lab=vss}
-T {C2 unit 5.95 pF} 340 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 250 0 0 {name=C2_1 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 220 0 1 {name=l34 sig_type=std_logic lab=xo}
-C {lab_pin.sym} 600 280 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {C2 unit 5.95 pF} 640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 250 0 0 {name=C2_2 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 220 0 1 {name=l36 sig_type=std_logic lab=xo}
-C {lab_pin.sym} 900 280 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {C2 unit 5.95 pF} 940 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=C2_3 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 220 0 1 {name=l38 sig_type=std_logic lab=xo}
-C {lab_pin.sym} 1200 280 0 1 {name=l39 sig_type=std_logic lab=vss}
-T {C2 unit 5.95 pF} 1240 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 250 0 0 {name=C2_4 model=cap_cmim w=63u l=31.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 220 0 1 {name=l40 sig_type=std_logic lab=xo}
-C {lab_pin.sym} 1500 280 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {C2 trim 3 pF; C2 with pad and DAC near 30 pF} 1540 290 0 0 0.2 0.2 {}
-C {capa.sym} 1800 250 0 0 {name=Cw_xi m=1 value=50f footprint=none device=capacitor}
-C {lab_pin.sym} 1800 220 0 1 {name=l42 sig_type=std_logic lab=xi}
-C {lab_pin.sym} 1800 280 0 1 {name=l43 sig_type=std_logic lab=vss}
-T {estimated wire load} 1840 290 0 0 0.2 0.2 {}
-C {capa.sym} 2100 250 0 0 {name=Cw_xo m=1 value=80f footprint=none device=capacitor}
-C {lab_pin.sym} 2100 220 0 1 {name=l44 sig_type=std_logic lab=xo}
-C {lab_pin.sym} 2100 280 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {estimated wire load} 2140 290 0 0 0.2 0.2 {}
-C {capa.sym} 0 500 0 0 {name=Cw_mid m=1 value=10f footprint=none device=capacitor}
-C {lab_pin.sym} 0 470 0 1 {name=l46 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 0 530 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {estimated wire load} 40 540 0 0 0.2 0.2 {}
+T {xo_core: NMOS Pierce core with its gate bias and load capacitors} 80 -360 0 0 0.3 0.3 {}
+T {Rb1 and the level-shift sink at mid (xo_shift) hold xo above xi,
+so Mn keeps its drain voltage at the current peak} 80 -320 0 0 0.2 0.2 {}
+N 100 100 220 100 {lab=xi}
+N 220 100 280 100 {lab=xi}
+N 280 100 300 100 {lab=xi}
+N 300 100 440 100 {lab=xi}
+N 220 100 220 130 {lab=xi}
+N 280 100 280 130 {lab=xi}
+N 300 -70 300 100 {lab=xi}
+N 480 70 480 -20 {lab=xo}
+N 480 -20 560 -20 {lab=xo}
+N 560 -20 620 -20 {lab=xo}
+N 620 -20 680 -20 {lab=xo}
+N 680 -20 740 -20 {lab=xo}
+N 740 -20 800 -20 {lab=xo}
+N 800 -20 860 -20 {lab=xo}
+N 860 -20 940 -20 {lab=xo}
+N 560 -70 560 -20 {lab=xo}
+N 620 -20 620 130 {lab=xo}
+N 680 -20 680 130 {lab=xo}
+N 740 -20 740 130 {lab=xo}
+N 800 -20 800 130 {lab=xo}
+N 860 -20 860 130 {lab=xo}
+N 300 -130 300 -160 {lab=mid}
+N 300 -160 430 -160 {lab=mid}
+N 430 -160 560 -160 {lab=mid}
+N 560 -160 700 -160 {lab=mid}
+N 430 -130 430 -160 {lab=mid}
+N 560 -130 560 -160 {lab=mid}
+N 100 220 220 220 {lab=vss}
+N 220 220 280 220 {lab=vss}
+N 280 220 480 220 {lab=vss}
+N 480 220 510 220 {lab=vss}
+N 510 220 620 220 {lab=vss}
+N 620 220 680 220 {lab=vss}
+N 680 220 740 220 {lab=vss}
+N 740 220 800 220 {lab=vss}
+N 800 220 860 220 {lab=vss}
+N 220 190 220 220 {lab=vss}
+N 280 190 280 220 {lab=vss}
+N 480 130 480 220 {lab=vss}
+N 480 100 510 100 {lab=vss}
+N 510 100 510 220 {lab=vss}
+N 620 190 620 220 {lab=vss}
+N 680 190 680 220 {lab=vss}
+N 740 190 740 220 {lab=vss}
+N 800 190 800 220 {lab=vss}
+N 860 190 860 220 {lab=vss}
+C {iopin.sym} 100 100 0 1 {name=p1 lab=xi}
+C {iopin.sym} 940 -20 0 0 {name=p2 lab=xo}
+C {iopin.sym} 700 -160 0 0 {name=p3 lab=mid}
+C {iopin.sym} 100 220 0 1 {name=p4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 100 0 0 {name=Mn l=0.35u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mn 100u/0.35u, 10 fingers: gm/ID 15 at 412 uA (tt), 6 mS;
+slow and hot still near 5 mS, so Rneg stays above 500 ohm} 500 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 -100 0 0 {name=Rb2 w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {Rb2 250 kohm: gate bias settles in a few us} 130 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 560 -100 2 0 {name=Rb1 w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {Rb1 250 kohm, unit of the sink's reference;
+the 2.2 uA sink puts xo near 0.55 V above xi} 590 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 430 -100 0 0 {name=Cmid model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 430 -70 0 0 {name=l1 sig_type=std_logic lab=vss}
+T {Cmid 0.6 pF damps the bias loop
+against the Q = 30 envelope} 330 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 220 160 0 0 {name=C1_0 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 160 0 0 {name=C1_1 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
+T {C1: 2 units of 5.95 pF;
+with pad and Mn near 15 pF} 130 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 160 0 0 {name=C2_0 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 160 0 0 {name=C2_1 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 740 160 0 0 {name=C2_2 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 160 0 0 {name=C2_3 model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 860 160 0 0 {name=C2_4 model=cap_cmim w=63u l=31.5u m=1 spiceprefix=X}
+T {C2: 4 units of 5.95 pF and a 3 pF trim;
+with pad and DAC near 30 pF, twice C1,
+so xo swings less than xi} 600 250 0 0 0.2 0.2 {}
