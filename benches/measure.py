@@ -55,6 +55,33 @@ def peak_above_mean(time, values, start, stop):
     return max(v for _, v in points) - mean(time, values, start, stop)
 
 
+def peak(time, values, start, stop):
+    return max(v for _, v in window(time, values, start, stop))
+
+
+def resistor_power(time, current, resistance, start, stop):
+    """Mean power that a current dissipates in a resistance over the window."""
+    return resistance * mean(time, [i * i for i in current], start, stop)
+
+
+def value_at(time, values, at):
+    """The signal at one time, by linear interpolation."""
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:g} s lies outside the run")
+    for (t0, v0), (t1, v1) in zip(zip(time, values), zip(time[1:], values[1:])):
+        if t0 <= at <= t1:
+            return v0 if t1 == t0 else v0 + (at - t0) * (v1 - v0) / (t1 - t0)
+
+
+def logic_level(value, vdd):
+    """0 or 1 for a voltage within 20% of a rail; anything between is no level."""
+    if value < 0.2 * vdd:
+        return 0
+    if value > 0.8 * vdd:
+        return 1
+    raise MeasureError(f"{value:.3g} V is no logic level at vdd {vdd:g} V")
+
+
 def crossings(time, values, level, edge):
     """Times where the signal crosses level, rising or falling, by linear interpolation."""
     if edge not in ("rise", "fall"):

@@ -1,9 +1,12 @@
-"""Lock figures: whether and where the search locked, the settled peak, current and ripple."""
+"""Lock figures: start state, whether and where the search locked, the settled peak, current, ripple and drive."""
 import os
 import measure
 
 CYCLE = 62.5e-9
-NAMES = ["xi", "idd", "locked", "amp_low", "sample", "clk", "c0", "c1", "c2", "c3", "c4"]
+# motional resistance of xtal_q30 on the bench board
+RM = 80.0
+NAMES = ["xi", "idd", "locked", "amp_low", "sample", "clk", "c0", "c1", "c2", "c3", "c4", "leg", "diode", "diode_cap",
+         "motional", "vneg"]
 
 
 def level(values, vdd):
@@ -15,7 +18,21 @@ def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "lock.dat")
     time, nodes = measure.load_wrdata(path, NAMES)
     stop = time[-1]
+    conduction = [whole - cap for whole, cap in zip(nodes["diode"], nodes["diode_cap"])]
     figures = {"run_s": measure.elapsed_seconds(os.path.join(os.path.dirname(path), "run.sp"), path)}
+
+    # operating point
+    figures["code_start"] = sum(measure.logic_level(nodes[f"c{bit}"][0], vdd) << bit for bit in range(5))
+    figures["leg_on_start"] = measure.logic_level(nodes["leg"][0], vdd)
+
+    # full drive over the last cycles before the leg switches off
+    leg_off = measure.crossings(time, nodes["leg"], vdd / 2, "fall")
+    if not leg_off:
+        raise measure.MeasureError("the leg never switches off")
+    full = (leg_off[0] - 16 * CYCLE, leg_off[0])
+    figures["diode_full_ua"] = 1e6 * measure.peak(time, conduction, *full)
+    figures["diode_full_total_ua"] = 1e6 * measure.peak(time, nodes["diode"], *full)
+    figures["drive_full_uw"] = 1e6 * measure.resistor_power(time, nodes["motional"], RM, *full)
 
     # wait length from two successive falls of sample, in clock periods
     falls = measure.crossings(time, nodes["sample"], vdd / 2, "fall")
@@ -33,13 +50,19 @@ def main():
     figures["code"] = sum(level(nodes[f"c{bit}"], vdd) << bit for bit in range(5))
     figures["amp_low"] = level(nodes["amp_low"], vdd)
 
-    # settled figures over the last cycles, at least 3 us after the lock
+    # settled figures over the last cycles, at least 3 us after the lock, which is over
+    # fifteen time constants of the negative rail (2.4 pF on its 65 kohm path to vss)
     start = stop - 16 * CYCLE
     if start < lock_edges[0] + 3e-6:
         raise measure.MeasureError("run stops too soon after the lock")
     figures["peak_v"] = measure.peak_above_mean(time, nodes["xi"], start, stop)
     figures["idd_ua"] = -1e6 * measure.mean(time, nodes["idd"], lock_edges[0] + CYCLE, lock_edges[0] + 17 * CYCLE)
+    figures["idd_late_ua"] = -1e6 * measure.mean(time, nodes["idd"], start, stop)
+    figures["vneg_v"] = measure.mean(time, nodes["vneg"], start, stop)
     figures["ripple_mv"] = 1e3 * measure.ripple(time, nodes["xi"], stop - 32 * clock, stop, clock)
+    figures["diode_locked_ua"] = 1e6 * measure.peak(time, conduction, start, stop)
+    figures["diode_locked_total_ua"] = 1e6 * measure.peak(time, nodes["diode"], start, stop)
+    figures["drive_locked_uw"] = 1e6 * measure.resistor_power(time, nodes["motional"], RM, start, stop)
     return figures
 
 

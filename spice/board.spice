@@ -27,3 +27,8 @@ cm m1 m2 6.09p
 rm m2 m3 80
 vkick m3 b pwl(0 0 2n 20m)
 .ends xtal_q30
+
+* dead crystal: motional arm open, only C0 across the pins
+.subckt xtal_dead a b
+c0 a b 3p
+.ends xtal_dead

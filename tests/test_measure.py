@@ -36,6 +36,58 @@ def test_mean_is_time_weighted():
     assert measure.mean(time, values, 0.0, 10.0) == pytest.approx(0.105, rel=1e-6)
 
 
+def test_peak_of_sine():
+    time, values = sampled(sine(0.31, 0.1), 20 * PERIOD)
+    assert measure.peak(time, values, 4 * PERIOD, 20 * PERIOD) == pytest.approx(0.41, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 3.0), (3.0, 2.0)])
+def test_peak_takes_the_larger_pulse(first, second):
+    def pulses(t):
+        return first if 2 * PERIOD <= t < 3 * PERIOD else second if 6 * PERIOD <= t < 7 * PERIOD else 0.0
+    time, values = sampled(pulses, 10 * PERIOD)
+    assert measure.peak(time, values, 0, 10 * PERIOD) == 3.0
+
+
+def test_peak_ignores_what_lies_outside_the_window():
+    time, values = sampled(lambda t: 5.0 if t < PERIOD else 1.0, 10 * PERIOD)
+    assert measure.peak(time, values, 2 * PERIOD, 10 * PERIOD) == 1.0
+
+
+def test_resistor_power_of_sine():
+    # 2 mA peak in 80 ohm: I^2 R / 2 = 160 uW
+    time, current = sampled(sine(2e-3, 0.0), 40 * PERIOD)
+    assert measure.resistor_power(time, current, 80.0, 8 * PERIOD, 24 * PERIOD) == pytest.approx(160e-6, rel=1e-3)
+
+
+def test_resistor_power_of_direct_current_either_sign():
+    time, current = sampled(lambda t: -1e-3, 10 * PERIOD)
+    assert measure.resistor_power(time, current, 50.0, 0, 10 * PERIOD) == pytest.approx(50e-6, rel=1e-9)
+
+
+def test_value_at_interpolates():
+    time, values = [0.0, 1e-9, 3e-9], [0.0, 1.0, 0.0]
+    assert measure.value_at(time, values, 0.25e-9) == pytest.approx(0.25)
+    assert measure.value_at(time, values, 2.5e-9) == pytest.approx(0.25)
+    assert measure.value_at(time, values, 0.0) == 0.0
+
+
+def test_value_at_outside_the_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.value_at([0.0, 1e-9], [0.0, 1.0], 2e-9)
+
+
+@pytest.mark.parametrize("volts, vdd, expected", [(0.1, 1.2, 0), (1.1, 1.2, 1), (0.2, 1.08, 0), (0.9, 1.08, 1)])
+def test_logic_level(volts, vdd, expected):
+    assert measure.logic_level(volts, vdd) == expected
+
+
+@pytest.mark.parametrize("volts", [0.6, 0.3, 0.9])
+def test_logic_level_between_rails_fails(volts):
+    with pytest.raises(measure.MeasureError):
+        measure.logic_level(volts, 1.2)
+
+
 def test_crossings_tell_edges_apart():
     duty = 0.3
 

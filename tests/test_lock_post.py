@@ -1,0 +1,112 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+POST = os.path.join(ROOT, "benches", "post_lock.py")
+VDD = 1.2
+PERIOD = 62.5e-9
+WAIT = 64 * PERIOD
+RELEASE = 0.5e-6
+LOCK = RELEASE + 6 * WAIT
+STOP = LOCK + 4.5e-6
+STEP = 1e-9
+NAMES = ["xi", "idd", "locked", "amp_low", "sample", "clk", "c0", "c1", "c2", "c3", "c4", "leg", "diode", "diode_cap",
+         "motional", "vneg"]
+
+
+def run_state(t, code=17, lock=LOCK, motional_locked=1e-3):
+    waiting = t > RELEASE and (t - RELEASE) % WAIT > WAIT - 6 * PERIOD
+    locked = t >= lock
+    values = {
+        "xi": 0.1 + (0.3 if locked else 0.5) * math.sin(2 * math.pi * t / PERIOD),
+        "idd": -150e-6 if locked else -400e-6,
+        "locked": VDD if locked else 0.0,
+        "amp_low": 0.0,
+        "sample": 0.0 if waiting and not locked else VDD,
+        "clk": VDD if (t / PERIOD) % 1 < 0.5 else 0.0,
+        "leg": VDD if t < RELEASE + WAIT else 0.0,
+        "diode": 0.0,
+        "diode_cap": 0.0,
+        "motional": (motional_locked if locked else 2e-3) * math.sin(2 * math.pi * t / PERIOD),
+        "vneg": -0.3,
+    }
+    final = code if locked else 31
+    values.update({f"c{bit}": VDD * (final >> bit & 1) for bit in range(5)})
+    return values
+
+
+def write(folder, state=run_state, names=NAMES, stop=STOP):
+    lines = []
+    for index in range(int(round(stop / STEP)) + 1):
+        t = index * STEP
+        values = state(t)
+        lines.append(" ".join(f"{t:.10e} {values[name]:.10e}" for name in names))
+    (folder / "lock.dat").write_text("\n".join(lines) + "\n")
+    (folder / "run.sp").write_text("* stand-in deck\n")
+    os.utime(folder / "run.sp", (0, 0))
+
+
+def post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    done = subprocess.run([sys.executable, POST], capture_output=True, text=True, env=environment)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return done.returncode, figures
+
+
+def test_known_lock(tmp_path):
+    write(tmp_path)
+    code, figures = post(tmp_path)
+    assert code == 0
+    assert figures["locked"] == 1
+    assert figures["code"] == 17
+    assert figures["lock_us"] == pytest.approx(LOCK * 1e6, abs=0.01)
+    assert figures["wait_cycles"] == 64
+    assert figures["peak_v"] == pytest.approx(0.3, abs=2e-3)
+    assert figures["idd_ua"] == pytest.approx(150, rel=1e-3)
+    assert figures["idd_late_ua"] == pytest.approx(150, rel=1e-3)
+    assert figures["vneg_v"] == pytest.approx(-0.3, abs=1e-4)
+    # 1 mA peak in 80 ohm: 40 uW; 2 mA at full drive: 160 uW
+    assert figures["drive_locked_uw"] == pytest.approx(40, rel=0.01)
+    assert figures["drive_full_uw"] == pytest.approx(160, rel=0.01)
+    assert (figures["code_start"], figures["leg_on_start"]) == (31, 1)
+
+
+def test_late_current_read_late(tmp_path):
+    # a current that drops 2 us after the lock shows in the late window only
+    def state(t):
+        values = run_state(t)
+        if t > LOCK + 2e-6:
+            values["idd"] = -100e-6
+        return values
+    write(tmp_path, state)
+    code, figures = post(tmp_path)
+    assert code == 0
+    assert figures["idd_ua"] == pytest.approx(150, rel=1e-3)
+    assert figures["idd_late_ua"] == pytest.approx(100, rel=1e-3)
+
+
+def test_no_lock(tmp_path):
+    write(tmp_path, lambda t: run_state(t, lock=2 * STOP))
+    code, figures = post(tmp_path)
+    assert code == 0
+    assert figures["locked"] == 0
+    assert "peak_v" not in figures
+
+
+def test_run_ending_too_soon_after_lock_fails(tmp_path):
+    write(tmp_path, stop=LOCK + 1e-6)
+    code, figures = post(tmp_path)
+    assert code != 0
+
+
+def test_missing_rail_column_fails(tmp_path):
+    write(tmp_path, names=NAMES[:-1])
+    code, figures = post(tmp_path)
+    assert code != 0
