@@ -1,5 +1,5 @@
 * comparator: xo_comp trip against rep + vref, kickback, and the trip of xo_peak with xo_comp
-.param period=62.5n amp=0 vref_v=0.319
+.param period=62.5n amp=0 vref_v=0.314
 .csparam vref_v={vref_v}
 
 Vdd vdd 0 {vdd}
@@ -33,7 +33,7 @@ Xrst det_rst rst_source vdd 0 sg13g2_buf_1
 Xpeak xi det_peak rep_peak det_rst pbias vdd 0 xo_peak
 
 * vref from the microcontroller, set once from the typical run: 0.31 V tripped at 0.306 V, so
-* 0.319 V aims the trip at 0.315 V
+* 0.314 V aims the trip at 0.315 V
 Vref vref_source 0 {vref_v}
 Rref vref_source vref 5k
 

@@ -23,8 +23,8 @@ A replica at seven times the bleed read ``det - rep`` 22 mV below the
 amplitude at 0.31 V. The detector conducts in a narrower window than the
 constant-source estimate assumes, because ``det`` rises by the bleed ripple
 while it conducts, so its crest current is nearer twelve times the bleed.
-The replica now carries twelve sink units (2.4 uA), which centres the error
-at 0.31 V. The slope of the reading stays near 0.86, so the error grows to
+The replica was given twelve sink units (2.4 uA), which centred the error
+at 0.31 V, and keeps about that ratio to the doubled bleed described below. The slope of the reading stays near 0.86, so the error grows to
 about 12 to 16 mV at 0.25 and 0.40 V. About 4 mV of that comes from DIBL,
 since the detector's drain-source voltage falls as ``det`` rises while the
 replica's stays put.
@@ -54,13 +54,94 @@ which floats between strobes. Both benches set ``rshunt=1e12``, which
 changes no result by a measurable amount. A top-level bench that meets the
 same stall can use the same option.
 
-Mean step recovery at ss_cold
------------------------------
+Mean step recovery
+------------------
 
-After a 0.25 V drop of the mean of ``xi``, ``det - rep`` is 30 mV off eight
-cycles later at ss_cold, against 12 mV at tt, because rhigh is 45 % higher
-there and Rb with Cc recovers in about three cycles rather than two. The
-bias charge also pulls ``vb`` down by about 75 mV. Doubling the ``vb``
-current did not shorten it, and a shorter Rb costs gain at ff_hot, so we
-kept Rb. The logic places det_rst at three quarters of a wait of 32 cycles
-or more, well after such a step has settled.
+The step rows asked for ``det - rep`` within 5 mV 16 cycles after a 0.25 V
+step of the mean of ``xi`` at a 0.31 V peak, and the first design read 2.6 to
+6.2 mV after a fall and 5.4 to 9.0 mV after a rise (schematic, ``signoff sim
+signoff/nerite.toml detector --corner tt`` and the same at ss_cold and
+ff_hot). Cycle by cycle, a probe deck on the same cell (schematic, tt) showed
+two causes. After a rise the first crest lifts ``det`` by about 145 mV, and
+the hold cap can only fall back at the droop of 12.5 mV a cycle, then closes
+the last tens of millivolts with a time constant of about nUT over the
+droop, 2.7 cycles. After a fall the bias charge through Rb pulls ``vb`` down
+by 60 to 100 mV, and while ``vb`` climbs back the crest rises each cycle, so
+the follower needs more charge per crest and reads low.
+
+The bleed is now two unit fingers (0.4 uA), so the 1 pF hold cap droops
+25 mV a cycle, and the replica carries 22 unit fingers to keep the reading
+centred. Both step rows are met at every corner, with the largest error,
+4.2 mV, at ss_cold. The cost is a larger sawtooth on ``det``, which takes
+about 1.5 % off the detector's slope and adds to the crest error below.
+
+Crest error grows with amplitude
+--------------------------------
+
+The crest rows stay missed. The probe deck split the slope of 0.86 at tt
+into three parts: Cc against the gate's own capacitance passes 0.977 of the
+swing at ``xi``, the mean of the sawtooth falls further below its top at
+large amplitudes, and the follower's VGS at the crest rises by 15 mV from a
+0.25 V to a 0.40 V peak (231 to 246 mV). That last part is nUT per e-fold of
+amplitude, twice the nUT/2 that the first estimate took from the Bessel
+average, because the 12.5 mV droop is not small against nUT and the hold
+cap is recharged along a crest whose steepness follows the amplitude. Twice
+the bleed changed the crest VGS by 26 mV and twice the hold cap by 7 mV, but
+neither moved its growth with amplitude.
+
+The growth is nUT/A, so it changes with temperature (the first design's
+slope was 0.877 at ss_cold and 0.832 at ff_hot). By hand, a correction fixed
+by ratios, such as positive feedback from ``det`` to the gate bias, would
+flatten one corner and leave about 8 mV at the others, and a droop small
+enough to bring the growth down to nUT/2 would break the step rows. Meeting
+6 mV needs a replica current that grows in proportion to the amplitude,
+which we have not tried.
+
+Three attempts on the detector rows
+-----------------------------------
+
+Attempts 1 and 2 ran the detector deck through ``signoff sim`` on edited
+copies of the netlist, from a scratch configuration under build/ that was
+not kept. Attempt 3 is the design in the schematic. All figures are
+schematic, in mV, as step / step up at 16 cycles and crest error at the
+worst end.
+
+1. The replica filter was made equal to the coupling network (Rflt = Rb,
+   Cflt = Cc) and ``vb`` stiffer (Rv 23 um long with four pbias units), so
+   that both gates would follow a disturbed ``vb`` alike. Steps 3.5 / 7.4
+   at tt, 6.4 / 11.7 at ss_cold, 1.8 / 3.9 at ff_hot, the filter alone
+   4.5 / 6.9, 5.9 / 8.5 and 4.5 / 6.4. Crest unchanged. Not kept.
+2. Twice the bleed (two unit fingers, 25 mV droop), 24 replica unit
+   fingers (still twelve times the bleed), and Rv 107 um and Mrst 2 um from
+   the sizing script at the new currents. Steps 0.60 / 0.83 at tt,
+   4.16 / 4.22 at ss_cold, 1.29 / 1.46 at ff_hot, all met. Crest 16.2,
+   11.9 and 21.7, slope 0.845 to 0.817. The bleed was kept.
+3. The replica moved to 22 unit fingers and Rv to 105 um, which centres the
+   crest error over the three corners instead of at tt alone (``signoff sim
+   signoff/nerite.toml detector --out build/sim_peak -j 2``). Steps
+   0.48 / 0.72 at tt, 4.07 / 4.16 at ss_cold, 1.16 / 1.35 at ff_hot. Crest
+   11.5, 15.9 and 16.2 (11.8 to 15.5 before), slope 0.846, 0.864 and 0.817.
+   Kept. The comparator deck in the same configuration still meets its
+   rows: trip error 10.4, 8.5 and 12.4 mV, kick 9.6, 7.2 and 12.3 mV, trip
+   amplitude 0.319, 0.325 and 0.317 V (0.316, 0.321 and 0.315 V before).
+
+Trip spread over mismatch
+-------------------------
+
+The trip bench finds the amplitude at which ``xo_peak`` and ``xo_comp``
+first latch a pass on one slow ramp. Its nominal trip meets the window, at
+0.3205 V at tt and 0.3238 V at ss_cold (schematic, ``signoff sim
+signoff/nerite.toml trip --corner tt --samples 0`` and ``--corner ss_cold``
+with its 30 samples). Over those 30 fixed-seed mismatch samples the trip
+spreads from 0.297 to 0.347 V, a sigma of 13.9 mV against the 6 mV that the
+18 mV random part of the window allows at 3 sigma, and the mean is
+0.3228 V. With ideal stand-ins from the bench tests in place of one cell
+(10 samples each at ss_cold, scratch configuration under build/), the
+comparator alone spreads by 7.6 mV and the detector alone by 4.3 mV. The
+comparator's input pair was sized for 3.9 mV, so the rest of the comparator
+adds about as much again. The row stays pending until the comparator is
+sized for offset or trimmed.
+
+The first cut of the bench allowed steps of up to 4 ns and stopped in 8 of
+the 30 samples with "timestep too small" in the p-well diode of a follower,
+at the strobe. Steps of up to 2 ns run every sample.

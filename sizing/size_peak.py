@@ -20,7 +20,9 @@ RHIGH_HEADS = 320.0
 
 # bias, shared units from pbias and the NMOS sink unit
 UNIT_PMOS = {"w": 1e-6, "l": 2e-6, "i": 1e-6}
-I_BLEED = 0.2e-6
+I_UNIT = 0.2e-6
+BLEED_UNITS = 2
+I_BLEED = BLEED_UNITS * I_UNIT
 L_SINK = 2e-6
 GM_ID_SINK = 23
 VDS_SINK = 0.3
@@ -28,16 +30,20 @@ NMOS_REFERENCE_UNITS = 5
 
 # followers
 L_FOLLOWER = 1e-6
-GM_ID_FOLLOWER = 21
+GM_ID_FOLLOWER = 17.5
 VDS_FOLLOWER = 0.6
-# The detector conducts only near the crest, where its current runs about 12
+# The detector conducts only near the crest, where its current runs about 11
 # times the bleed on the bench (a sine with a constant source would give the
-# Bessel ratio printed below). The replica carries the measured ratio.
-REPLICA_UNITS = 12
+# Bessel ratio printed below). The replica carries the ratio that centres the
+# crest error over the three corners, as sink units of two fingers each.
+REPLICA_UNITS = 22
 AMPLITUDE = 0.31
 
 # capacitors and resistors
-RIPPLE_TARGET = 12.5e-3
+# After a 0.25 V rise of xi's mean the detector overshoots by about 0.15 V and
+# can only fall at the droop rate, so the droop must reach about 25 mV a cycle
+# to read within 5 mV 16 cycles later.
+DROOP_TARGET = 25e-3
 BIAS_PERIODS = 2
 FILTER_RATIO = 20
 REP_TARGET = 0.28
@@ -98,15 +104,16 @@ def main():
     pmos = Table.load("pmos", "tt")
     print("xo_peak sizes, tables at tt")
 
-    # sink unit and bleed
-    sink = nmos.size(I_BLEED, GM_ID_SINK, L_SINK, VDS_SINK)
+    # sink unit, bleed and replica sink
+    sink = nmos.size(I_UNIT, GM_ID_SINK, L_SINK, VDS_SINK)
     w_sink = snap(sink["w"])
-    row("Mbl", w_sink, L_SINK, 1, f"bleed {I_BLEED * 1e6:.1f} uA, gm/ID {GM_ID_SINK}, "
-        f"vdsat {sink['vdsat'] * 1e3:.0f} mV")
     row("Mn", w_sink, L_SINK, NMOS_REFERENCE_UNITS,
-        f"reference diode, {NMOS_REFERENCE_UNITS} units take one pbias unit")
-    replica_current = REPLICA_UNITS * I_BLEED
-    row("Ms", w_sink, L_SINK, REPLICA_UNITS, f"replica sink {replica_current * 1e6:.1f} uA")
+        f"reference diode, {NMOS_REFERENCE_UNITS} units take one pbias unit, gm/ID {GM_ID_SINK}, "
+        f"vdsat {sink['vdsat'] * 1e3:.0f} mV")
+    row("Mbl", BLEED_UNITS * w_sink, L_SINK, 1, f"bleed {I_BLEED * 1e6:.1f} uA, {BLEED_UNITS} unit fingers")
+    replica_current = REPLICA_UNITS * I_UNIT
+    row("Ms", 2 * w_sink, L_SINK, REPLICA_UNITS // 2,
+        f"replica sink {replica_current * 1e6:.1f} uA, {REPLICA_UNITS} unit fingers")
 
     # followers
     follower = nmos.size(replica_current, GM_ID_FOLLOWER, L_FOLLOWER, VDS_FOLLOWER)
@@ -116,19 +123,20 @@ def main():
         f"gm/ID {GM_ID_FOLLOWER} at {replica_current * 1e6:.1f} uA, VGS {follower['vgs']:.3f} V, "
         f"Cgg {gate * 1e15:.1f} fF")
     bessel = math.sqrt(2 * math.pi * AMPLITUDE * GM_ID_FOLLOWER)
-    print(f"{'':10} crest to mean current: Bessel {bessel:.1f}, replica carries {REPLICA_UNITS}")
+    print(f"{'':10} crest to mean current: Bessel {bessel:.1f}, replica carries "
+          f"{replica_current / I_BLEED:.0f}")
     for corner in CORNERS:
         table = Table.load("nmos", corner)
         value = gm_id_at_width(table, replica_current, w_follower, L_FOLLOWER, VDS_FOLLOWER)
         print(f"{'':10} {corner}: follower gm/ID {value:.1f}, "
-              f"sink gm/ID {gm_id_at_width(table, I_BLEED, w_sink, L_SINK, VDS_SINK):.1f}")
+              f"sink gm/ID {gm_id_at_width(table, I_UNIT, w_sink, L_SINK, VDS_SINK):.1f}")
 
     # hold caps and recharge
-    side_hold = cmim_side(I_BLEED * PERIOD / RIPPLE_TARGET)
+    side_hold = cmim_side(I_BLEED * PERIOD / DROOP_TARGET)
     hold = cmim_value(side_hold)
     recharge = hold / (GM_ID_FOLLOWER * I_BLEED)
     row("Ch Chr", side_hold, side_hold, 2,
-        f"{hold * 1e12:.2f} pF, bleed ripple {I_BLEED * PERIOD / hold * 1e3:.1f} mV, "
+        f"{hold * 1e12:.2f} pF, droop {I_BLEED * PERIOD / hold * 1e3:.1f} mV a cycle, "
         f"recharge tail {recharge / PERIOD:.1f} cycles")
 
     # coupling and gate bias

@@ -1,5 +1,6 @@
-"""Known answers for the detector and comparator benches, run on ideal stand-ins of the cells."""
+"""Known answers for the detector, comparator and trip benches, run on ideal stand-ins of the cells."""
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -8,10 +9,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path("/opt/pdk")
-MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 # xi reaches the pin through 660 ohm and 2 pF
 PIN = 1 / math.sqrt(1 + (2 * math.pi * 16e6 * 660 * 2e-12) ** 2)
@@ -67,19 +64,32 @@ rout cmp_out vss 1meg
 """
 
 
+def kit():
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        pytest.fail("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
+    sg13g2 = Path(root) / "ihp-sg13g2"
+    if not sg13g2.is_dir():
+        pytest.fail(f"no ihp-sg13g2 under PDK_ROOT={root}")
+    return Path(root), sg13g2
+
+
 def run_deck(tmp_path, bench, cells, timeout=600):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
+    pdk_root, sg13g2 = kit()
+    models = sg13g2 / "libs.tech/ngspice/models"
+    stdcells = sg13g2 / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     lines = (ROOT / "benches" / bench).read_text().splitlines()
     header = [lines[0], ".param vdd=1.2", ".temp 27",
-              f".lib {MODELS}/cornerMOSlv.lib mos_tt", f".lib {MODELS}/cornerRES.lib res_typ",
-              f".lib {MODELS}/cornerCAP.lib cap_typ", f".include {STDCELLS}"]
+              f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerRES.lib res_typ",
+              f".lib {models}/cornerCAP.lib cap_typ", f".include {stdcells}"]
     (tmp_path / "cells.spice").write_text(cells)
     (tmp_path / "deck.sp").write_text("\n".join(header + [".include cells.spice"] + lines[1:]) + "\n")
-    shutil.copy(SPICEINIT, tmp_path / ".spiceinit")
+    shutil.copy(sg13g2 / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True, cwd=tmp_path,
                             timeout=timeout, env={"PATH": "/usr/local/bin:/usr/bin:/bin",
-                                                  "PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2",
+                                                  "PDK_ROOT": str(pdk_root), "PDK": "ihp-sg13g2",
                                                   "HOME": str(tmp_path)})
     figures = {name: float(value) for name, value in
                re.findall(r"^([a-z_0-9]+) = (\S+)$", result.stdout, re.M)}
@@ -181,3 +191,63 @@ def test_comparator_fails_when_sample_does_not_clear(tmp_path):
     result, figures = run_deck(tmp_path, "comparator.sp", peak_stub() + comp_stub(clear="0"))
     assert result.returncode != 0
     assert "stayed high" in result.stdout
+
+
+# trip bench
+
+# the threshold the trip deck applies through its 10 kohm
+TRIP_VREF = float(re.search(r"^Vref vref_source 0 ([0-9.]+)$", (ROOT / "benches" / "trip.sp").read_text(),
+                            re.M).group(1))
+
+
+@pytest.mark.parametrize("offset", [0.004, -0.004])
+def test_trip_reads_the_comparator_threshold(tmp_path, offset):
+    result, figures = run_deck(tmp_path, "trip.sp", peak_stub() + comp_stub(offset))
+    assert result.returncode == 0, result.stdout[-2000:]
+    # the ramp climbs 1 mV a frame and the figure sits between the last 0 and the first 1
+    assert figures["amp_trip_v"] == pytest.approx(TRIP_VREF + offset, abs=0.7e-3)
+
+
+def test_trip_divides_by_the_detector_gain(tmp_path):
+    result, figures = run_deck(tmp_path, "trip.sp", peak_stub(gain=1.2) + comp_stub())
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert figures["amp_trip_v"] == pytest.approx(TRIP_VREF / 1.2, abs=0.7e-3)
+
+
+def test_trip_fails_above_the_ramp(tmp_path):
+    result, figures = run_deck(tmp_path, "trip.sp", peak_stub() + comp_stub(offset=0.1))
+    assert result.returncode != 0
+    assert "amp_trip_v" not in figures
+
+
+def test_trip_fails_below_the_ramp(tmp_path):
+    result, figures = run_deck(tmp_path, "trip.sp", peak_stub() + comp_stub(offset=-0.1))
+    assert result.returncode != 0
+    assert "amp_trip_v" not in figures
+
+
+def test_trip_fails_when_sample_does_not_clear(tmp_path):
+    result, figures = run_deck(tmp_path, "trip.sp", peak_stub() + comp_stub(clear="0"))
+    assert result.returncode != 0
+    assert "stayed high" in result.stdout
+    assert "amp_trip_v" not in figures
+
+
+def test_trip_fails_without_the_detector(tmp_path):
+    result, figures = run_deck(tmp_path, "trip.sp", comp_stub())
+    assert result.returncode != 0
+    assert "amp_trip_v" not in figures
+
+
+# kit
+
+def test_missing_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(pytest.fail.Exception, match="PDK_ROOT is not set"):
+        kit()
+
+
+def test_wrong_kit_root_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(pytest.fail.Exception, match="no ihp-sg13g2"):
+        kit()
