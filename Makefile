@@ -5,11 +5,14 @@ $(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
 endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
+# a Python with the klayout module; python3 serves once requirements.txt is installed
+PYTHON_EXE ?= python3
+export PYTHON_EXE
 export TMPDIR := /tmp
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
-CELLS := xo_core xo_dac xo_peak xo_comp xo_squarer
+CELLS := xo_core xo_shift xo_dac xo_peak xo_comp xo_squarer
 GENERATED_SCH := xschem/xo_dac.sch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 

@@ -1,5 +1,4 @@
 * xo_squarer duty cycle and supply current, 16 MHz sine on xi
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param amp=0.3
 .option num_threads=1 method=gear reltol=1e-4
@@ -80,7 +79,8 @@ if ok = 1
   echo "idd_ua = $&idd"
   echo "period_ns = $&period_ns"
 else
-  echo "squarer measurement failed"
+  echo "error: squarer measurement failed"
+  quit 1
 end
 .endc
 

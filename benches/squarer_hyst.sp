@@ -1,5 +1,4 @@
 * xo_squarer hysteresis and noise referred to xi
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param ramp_amp=10m ramp_time=12.5u
 .option num_threads=1 method=gear reltol=1e-4
@@ -90,7 +89,8 @@ if ok = 1
   echo "gain_16m = $&gain_16m"
   echo "idd_rest_ua = $&idd_rest"
 else
-  echo "squarer hysteresis measurement failed"
+  echo "error: squarer hysteresis measurement failed"
+  quit 1
 end
 .endc
 

@@ -12,16 +12,9 @@ $(GMID_TABLES) $(GMID_DIR)/noise.csv &: sizing/make_tables.py sizing/gmid.py
 	python3 sizing/make_tables.py --out $(GMID_DIR) --jobs 2
 
 test-gmid: $(GMID_TABLES)
-	PYTHONPATH=sizing python3 -m pytest -q tests/test_gmid.py tests/test_squarer_bench.py
+	PYTHONPATH=sizing python3 -m pytest -q tests/test_gmid.py
 
-.PHONY: size-squarer netlist-squarer sim-squarer
+.PHONY: size-squarer
 
 size-squarer: $(GMID_TABLES)
 	PYTHONPATH=sizing python3 sizing/size_squarer.py
-
-# the netlist itself comes from the pattern rule of the top-level Makefile
-netlist-squarer: build/netlist/xo_squarer.spice
-	grep -q '^\.subckt xo_squarer xi clk_out vdd vss$$' $<
-
-sim-squarer: build/netlist/xo_squarer.spice
-	python3 benches/run_squarer.py --netlist $< --out build/squarer

@@ -1,20 +1,19 @@
+"""Known answers for the squarer decks: each deck runs through signoff sim on a stand-in of the cell."""
+import csv
 import math
-import sys
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
 
-import run_squarer  # noqa: E402
-from run_squarer import BenchError  # noqa: E402
+if not os.environ.get("PDK_ROOT"):
+    raise RuntimeError("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
 
-DUTY_DECK = ROOT / "benches/squarer.sp"
-HYST_DECK = ROOT / "benches/squarer_hyst.sp"
-
-# Stand-ins for the cell with known answers. The clock crosses vdd/2 in the
-# middle of its 0.2 ns edges, so the high time at vdd/2 is width + 0.2 ns.
+# The clock crosses vdd/2 in the middle of its 0.2 ns edges, so the high time at vdd/2 is width + 0.2 ns.
 PULSE_STUB = """\
 .subckt xo_squarer xi clk_out vdd vss
 vclock clock vss pulse(0 1.2 5n 0.2n 0.2n {width} {period})
@@ -34,143 +33,84 @@ rsupply vdd vss 60k
 .ends
 """
 
+CONFIG = """\
+kind = "models"
+kit = "ihp-sg13g2"
 
-def stub(tmp_path, text, **values):
-    path = tmp_path / "stub.spice"
-    path.write_text(text.format(**values) if values else text)
-    return path
+[models]
+no_liberty = "known-answer run of a bench on a stand-in"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[library]
+cells = ["xo_squarer"]
+schematic = "cells/{{cell}}.spice"
+bench = "{bench}"
+reason = "stand-in with a known answer"
+
+[[bench]]
+name = "{bench}"
+deck = "benches/{bench}.sp"
+"""
+
+ROW = """
+[[spec]]
+name = "{figure}"
+figure = "{bench}.{figure}"
+min = -1e12
+max = 1e12
+"""
 
 
-def pulse_stub(tmp_path, duty, period=62.5e-9):
+def run_bench(tmp_path, bench, stub, figures):
+    """Runs one deck on a stand-in through signoff sim and returns the figures that its rows read."""
+    project = tmp_path / "project"
+    (project / "signoff").mkdir(parents=True)
+    (project / "benches").mkdir()
+    (project / "cells").mkdir()
+    shutil.copy(ROOT / "benches" / f"{bench}.sp", project / "benches")
+    (project / "cells" / "xo_squarer.spice").write_text(stub)
+    config = CONFIG.format(bench=bench) + "".join(ROW.format(bench=bench, figure=name) for name in figures)
+    (project / "signoff" / "kat.toml").write_text(config)
+    run = subprocess.run(["signoff", "sim", "signoff/kat.toml", bench, "--corner", "tt", "--out", "out"],
+                         cwd=project, capture_output=True, text=True, timeout=600)
+    values = project / "out" / "spec" / "values.csv"
+    found = {}
+    if values.exists():
+        with open(values) as table:
+            for row in csv.DictReader(table):
+                found[row["row"]] = float(row["value"])
+    return run, found
+
+
+def pulse_stub(duty, period=62.5e-9):
     width = duty * period - 0.2e-9
-    return stub(tmp_path, PULSE_STUB.replace("{width}", f"{width:.6e}").replace("{period}", f"{period:.6e}"))
+    return PULSE_STUB.replace("{width}", f"{width:.6e}").replace("{period}", f"{period:.6e}")
 
-
-# deck preparation
-
-def test_prepare_keeps_title_and_adds_corner(tmp_path):
-    cell = tmp_path / "cell.spice"
-    cell.write_text("")
-    text = run_squarer.prepare_deck(DUTY_DECK.read_text(), "ss_cold", cell, amp=0.25)
-    lines = text.splitlines()
-    assert lines[0] == DUTY_DECK.read_text().splitlines()[0]
-    assert any(line.endswith("cornerMOSlv.lib mos_ss") for line in lines)
-    assert any(line.endswith("cornerRES.lib res_wcs") for line in lines)
-    assert any(line.endswith("cornerCAP.lib cap_wcs") for line in lines)
-    assert ".temp -40" in lines
-    assert ".param vdd=1.08" in lines
-    assert ".param amp=0.25" in lines
-    assert ".param amp=0.3" not in lines
-    assert f".include {cell.resolve()}" in lines
-    assert any("sg13g2_stdcell.spice" in line for line in lines)
-
-
-def test_prepare_drops_the_deck_own_models_and_cell(tmp_path):
-    deck = "* title\n.lib /x/cornerMOSlv.lib mos_ff\n.include old/xo_squarer.spice\n.param amp=0.3\n.end\n"
-    text = run_squarer.prepare_deck(deck, "tt", tmp_path / "cell.spice", amp=0.4)
-    assert "mos_ff" not in text
-    assert "old/xo_squarer.spice" not in text
-    assert "mos_tt" in text
-
-
-def test_prepare_needs_amp_line(tmp_path):
-    with pytest.raises(BenchError, match="amp"):
-        run_squarer.prepare_deck("* title\n.end\n", "tt", tmp_path / "cell.spice", amp=0.3)
-
-
-def test_prepare_rejects_unknown_corner(tmp_path):
-    with pytest.raises(BenchError, match="nokit"):
-        run_squarer.prepare_deck(DUTY_DECK.read_text(), "nokit", tmp_path / "cell.spice", amp=0.3)
-
-
-def test_prepare_needs_title():
-    with pytest.raises(BenchError, match="title"):
-        run_squarer.prepare_deck("", "tt", "cell.spice")
-
-
-# figure parsing
-
-def test_parse_figures():
-    text = "noise\nduty_pct = 49.5\nidd_ua = 12.25\nperiod_ns = 62.5\n"
-    figures = run_squarer.parse_figures(text, run_squarer.DUTY_FIGURES)
-    assert figures == {"duty_pct": 49.5, "idd_ua": 12.25, "period_ns": 62.5}
-
-
-@pytest.mark.parametrize("text, message", [
-    ("duty_pct = 49.5\nidd_ua = 12.25\n", "missing"),
-    ("duty_pct = abc\nidd_ua = 12.25\nperiod_ns = 62.5\n", "not a number"),
-    ("duty_pct = 49.5\nduty_pct = 50.5\nidd_ua = 1\nperiod_ns = 62.5\n", "twice"),
-    ("squarer measurement failed\nduty_pct = 49.5\nidd_ua = 1\nperiod_ns = 62.5\n", "failed"),
-    ("", "missing"),
-])
-def test_parse_figures_rejects(text, message):
-    with pytest.raises(BenchError, match=message):
-        run_squarer.parse_figures(text, run_squarer.DUTY_FIGURES)
-
-
-# worst cases and limits
-
-def duty_row(corner, amp, duty, idd=10.0):
-    return {"corner": corner, "amp": amp, "duty_pct": duty, "idd_ua": idd}
-
-
-def hyst_row(corner, hyst, first, noise):
-    return {"corner": corner, "hyst_mv": hyst, "first_edge_mv": first, "noise_mv": noise}
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_picks_extremes_in_either_order(order):
-    rows = [duty_row("tt", 0.25, 47.0), duty_row("ss_cold", 0.4, 53.5), duty_row("ff_hot", 0.25, 50.0)][::order]
-    assert run_squarer.worst(rows, "duty_pct", min)["corner"] == "tt"
-    assert run_squarer.worst(rows, "duty_pct", max)["corner"] == "ss_cold"
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(BenchError):
-        run_squarer.worst([], "duty_pct", min)
-
-
-def test_check_passes_good_results():
-    assert run_squarer.check([duty_row("tt", 0.25, 50.0)], [hyst_row("tt", 5.0, 2.5, 0.06)]) == []
-
-
-@pytest.mark.parametrize("duty_rows, hyst_rows", [
-    ([duty_row("tt", 0.25, 44.9)], [hyst_row("tt", 5.0, 2.5, 0.06)]),
-    ([duty_row("ff_hot", 0.4, 55.1)], [hyst_row("tt", 5.0, 2.5, 0.06)]),
-    ([duty_row("tt", 0.25, 50.0, idd=41.0)], [hyst_row("tt", 5.0, 2.5, 0.06)]),
-    ([duty_row("tt", 0.25, 50.0)], [hyst_row("ss_cold", 10.5, 5.0, 0.06)]),
-    ([duty_row("tt", 0.25, 50.0)], [hyst_row("tt", 5.0, 0.5, 0.06)]),
-    ([], [hyst_row("tt", 5.0, 2.5, 0.06)]),
-    ([duty_row("tt", 0.25, 50.0)], []),
-])
-def test_check_flags_violations(duty_rows, hyst_rows):
-    assert run_squarer.check(duty_rows, hyst_rows)
-
-
-def test_idd_limit_applies_at_tt_only():
-    assert run_squarer.check([duty_row("ff_hot", 0.25, 50.0, idd=45.0)], [hyst_row("tt", 5.0, 2.5, 0.06)]) == []
-
-
-# the decks themselves, on stand-ins with known answers
 
 @pytest.mark.parametrize("duty", [0.30, 0.70])
 def test_duty_deck_measures_a_known_clock(tmp_path, duty):
-    figures = run_squarer.run_deck(DUTY_DECK, "tt", pulse_stub(tmp_path, duty), tmp_path / "run",
-                                   run_squarer.DUTY_FIGURES, amp=0.3)
+    run, figures = run_bench(tmp_path, "squarer", pulse_stub(duty), ["duty_pct", "idd_ua", "period_ns"])
+    assert set(figures) == {"duty_pct", "idd_ua", "period_ns"}, run.stdout + run.stderr
     assert figures["duty_pct"] == pytest.approx(100 * duty, abs=0.1)
     assert figures["idd_ua"] == pytest.approx(20.0, rel=0.01)
     assert figures["period_ns"] == pytest.approx(62.5, abs=0.01)
 
 
 def test_duty_deck_rejects_a_wrong_frequency(tmp_path):
-    with pytest.raises(BenchError, match="failed"):
-        run_squarer.run_deck(DUTY_DECK, "tt", pulse_stub(tmp_path, 0.5, period=125e-9), tmp_path / "run",
-                             run_squarer.DUTY_FIGURES, amp=0.3)
+    run, figures = run_bench(tmp_path, "squarer", pulse_stub(0.5, period=125e-9), ["duty_pct"])
+    assert run.returncode != 0
+    assert "duty_pct" not in figures
 
 
 def test_hyst_deck_measures_a_known_threshold(tmp_path):
-    figures = run_squarer.run_deck(HYST_DECK, "tt", stub(tmp_path, COMPARATOR_STUB), tmp_path / "run",
-                                   run_squarer.HYST_FIGURES)
+    names = ["onset_mv", "first_edge_mv", "hyst_mv", "gain_16m", "idd_rest_ua", "noise_mv"]
+    run, figures = run_bench(tmp_path, "squarer_hyst", COMPARATOR_STUB, names)
+    assert set(figures) == set(names), run.stdout + run.stderr
     assert figures["onset_mv"] == pytest.approx(3.0, abs=0.1)
     assert figures["first_edge_mv"] == pytest.approx(3.0, abs=0.1)
     assert figures["hyst_mv"] == pytest.approx(6.0, abs=0.2)
@@ -181,13 +121,8 @@ def test_hyst_deck_measures_a_known_threshold(tmp_path):
     assert figures["noise_mv"] == pytest.approx(expected, rel=0.05)
 
 
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(BenchError, match="netlist"):
-        run_squarer.run_deck(DUTY_DECK, "tt", tmp_path / "absent.spice", tmp_path / "run",
-                             run_squarer.DUTY_FIGURES, amp=0.3)
-
-
 def test_deck_error_fails(tmp_path):
-    broken = stub(tmp_path, ".subckt xo_squarer xi clk_out vdd vss\nrbad xi\n.ends\n")
-    with pytest.raises(BenchError):
-        run_squarer.run_deck(DUTY_DECK, "tt", broken, tmp_path / "run", run_squarer.DUTY_FIGURES, amp=0.3)
+    broken = ".subckt xo_squarer xi clk_out vdd vss\nrbad xi\n.ends\n"
+    run, figures = run_bench(tmp_path, "squarer", broken, ["duty_pct"])
+    assert run.returncode != 0
+    assert not figures
