@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who were given only
 the specification and the plan. They worked concrete cases through it by hand
 and reported faults that they could show. A second reading of the plan added
-two more cases (R1 and R2 below). This table keeps each finding with the run or
-test that covers it. A row of ``signoff/nerite.toml`` is named as
+two more cases (R1 and R2 below). The first whole circuit was reviewed in turn
+(CR1 to CR8), and so were the changes that review asked for (CR9 to CR13).
+This table keeps each finding with the run or test that covers it. A row of ``signoff/nerite.toml`` is named as
 ``bench.figure``; rows still unmet stand in ``signoff/pending``.
 
 .. list-table::
@@ -136,12 +137,9 @@ test that covers it. A row of ``signoff/nerite.toml`` is named as
        midpoint loses headroom, the shift shrinks and Mn's VDS at its current
        peak falls towards zero.
      - serious
-     - Open. The amplitude-against-code run shows that the window stays in
-       reach at every corner, but the headroom budget of 0.1 V is missed.
-       The suggested fix is a sink returned to a small negative rail pumped
-       from the squared clock.
-     - ``ampcode.mn_vds_min`` (row ``core_headroom``, pending with its
-       figure).
+     - The sink moved to a negative rail with a resistor-referenced current
+       (see CR2 and CR9).
+     - ``ampcode.mn_vds_min`` (row ``core_headroom``).
    * - R2
      - Before the crystal starts, the squarer's first inverter sits at its
        threshold and its noise could be squared into clock edges, which
@@ -151,3 +149,108 @@ test that covers it. A row of ``signoff/nerite.toml`` is named as
        referred to xi, lies between ten times the input noise and 10 mV.
      - ``squarer_hyst.hyst_mv`` (row ``squarer_hysteresis``) and the goal
        ``squarer_noise_margin`` on hysteresis over rms noise from ``.noise``.
+   * - CR1
+     - With ``rst_n`` low from time 0 the co-simulated logic saw no reset
+       edge, so every whole-circuit run started at code 0 with the leg off
+       instead of at full drive.
+     - serious
+     - A bench-only wrapper of the logic gives it a reset edge inside time 0,
+       and every whole-circuit deck includes one co-simulation file. The RTL
+       is unchanged, since the silicon's clear is level-sensitive.
+     - ``dead`` bench at every corner (rows ``dead_never_locks``,
+       ``dead_full_code``, ``dead_leg_on``), and ``lock.code_start`` and
+       ``lock.leg_on_start`` of the lock bench.
+   * - CR2
+     - Mn's least VDS was 0.078 V (tt) and 0.019 V (ff_hot) at code 16, and
+       code 31 reached only 0.39 to 0.43 V.
+     - serious
+     - The level-shift sink moved to ``xo_shift`` on a clamped negative rail,
+       with its current referenced to vdd across rhigh units matched to Rb1.
+       The DAC floor went from 12 to 13 LSB, because code 31 is
+       current-limited at ss_cold.
+     - ``ampcode`` at every corner (rows ``core_headroom``,
+       ``code31_amplitude``, ``dac_headroom``), and at the fast, hot, 1.08 V
+       crossing in ``doc/crossings.rst``.
+   * - CR3
+     - The window's random budget and the DAC's monotonicity had never been
+       simulated with mismatch.
+     - serious
+     - Two short benches with 30 fixed-seed samples at ss_cold.
+     - ``trip`` (rows ``trip_nominal``, ``trip_spread``) and ``dac`` (rows
+       ``dac_monotonic_mismatch``, ``dac_full_scale_mismatch``).
+   * - CR4
+     - The locked supply current leaves out the logic, whose clock keeps
+       running after the lock.
+     - serious
+     - Open. The kit clock-gate cell and the logic's own current from its
+       routed netlist come with the logic's bench around the model.
+     - Pending (``clock_gate`` in ``signoff/pending``).
+   * - CR5
+     - At tt a 32-cycle wait locked code 19 where 64 and 128 cycles locked
+       code 17.
+     - moderate
+     - The lock bench was run at ss_cold with ``wait_sel`` 2 as well. The
+       model's settling error against the wait is not built yet.
+     - The ``wait_sel`` 2 run in ``doc/crossings.rst``; the model is pending.
+   * - CR6
+     - At full drive xi swings to about -0.5 V, so the xi pad's diode to vss
+       could conduct into the substrate.
+     - moderate
+     - The lock bench prints the diode's forward current and the crystal's
+       drive level at full drive and once locked.
+     - ``lock.diode_full_ua``, ``lock.diode_locked_ua``,
+       ``lock.drive_full_uw``, ``lock.drive_locked_uw``.
+   * - CR7
+     - Four leaf schematics were typed out by scripts without wires, and two
+       bench scripts rebuilt corner headers and judged figures.
+     - serious
+     - The core, shift, detector and comparator schematics are sources drawn
+       with wires. Only the DAC's regular array is typed out by its script.
+       Every bench runs through ``signoff sim``, and the known-answer tests
+       of the squarer decks run them through ``signoff sim`` on stand-ins.
+     - ``make check-schematics`` (the DAC's script and its output agree),
+       ``tests/test_squarer_bench.py``, ``tests/test_peakcomp_benches.py``.
+   * - CR8
+     - The search locks at the failing code plus one, so code 0 is never
+       locked.
+     - minor
+     - None needed. The lowest locked code is 1.
+     - The datasheet, not written yet.
+   * - CR9
+     - A sink current from ``ibias`` across rhigh gives a shift that follows
+       rhigh's corner, 0.36 V at ss_cold and 0.16 V at ff_hot.
+     - serious
+     - The sink's current is vdd across four rhigh units matched to Rb1,
+       mirrored by 1.8, with the clamp's VGS and the reference diode's VGS
+       cancelling. The shift is 0.58 to 0.59 V at the three corners.
+     - ``shift.shift_v`` at every corner (row ``shift_level``), and the rows
+       of CR2.
+   * - CR10
+     - A rail pumped from the gated logic clock would decay at lock, and an
+       unclamped one would sit near -1 V with junctions forward-biased.
+     - serious
+     - The pump takes the clock buffer's output, ahead of any gate. A
+       diode-connected NMOS clamps the rail near -0.3 V, a 65 kohm rhigh
+       holds it near vss while the pump is idle, and every NMOS on the rail
+       sits in one isolated p-well.
+     - Rows ``rail_level``, ``rail_idle``, ``rail_clocked``,
+       ``rail_startup``, ``rail_locked`` and ``idd_locked_late`` (the lock
+       bench's late window, over fifteen rail time constants after the
+       lock).
+   * - CR11
+     - A slow loop on xo's mean would see the Q = 30 crystal's trials
+       unsettled and the real crystal's settled.
+     - serious if chosen
+     - Not chosen: the shift is open-loop, set by resistor ratios.
+     - This entry.
+   * - CR12
+     - The untrimmed comparator offset never reached a whole-circuit run.
+     - serious
+     - The trip's spread is judged as 3 sigma against the 18 mV random
+       budget, and the lock bench runs 8 fixed-seed samples at ss_cold.
+     - Rows ``trip_spread``, ``lock_mismatch`` and ``peak_mismatch``.
+   * - CR13
+     - The changes add benches and samples with no CI time tally.
+     - serious
+     - The tally below, from the measured seconds of each bench.
+     - The tally below and the CI wall time of each landing.

@@ -31,7 +31,7 @@ def lock_plot(path):
     bottom.set_ylabel("DAC code")
     bottom.set_xlabel("time (us)")
     bottom.grid(True)
-    top.set_title("Lock bench, tt, Q = 30 crystal, wait_sel = 1 (schematic)")
+    top.set_title("Lock bench, tt, Q = 30, wait_sel = 1 (extracted core, DAC)")
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "lock_tt.png"), dpi=90)
 
@@ -55,7 +55,7 @@ def ampcode_plot(base):
     axis.axhspan(0.25, 0.40, color="0.9", label="locked peak window")
     axis.set_xlabel("DAC code (leg off)")
     axis.set_ylabel("V")
-    axis.set_title("Amplitude against code, tt, Q = 30 crystal (schematic)")
+    axis.set_title("Amplitude against code, tt, Q = 30 (extracted core, DAC)")
     axis.grid(True)
     axis.legend(fontsize=8)
     figure.tight_layout()
