@@ -1,4 +1,4 @@
-* lock: whole circuit with the search logic in co-simulation, Q = 30 crystal, wait_sel = 1 unless set
+* lock: whole circuit with the search logic in co-simulation, Q = 30 crystal, wait_sel = 2 unless set
 .include $ROOT/spice/nerite_clock.spice
 .include $ROOT/spice/board.spice
 .include $ROOT/benches/search_cosim.spice
@@ -13,7 +13,7 @@ rthr thr vref 10k
 vrst rstd 0 pwl(0 0 0.5u 0 0.502u {vdd})
 rrst rstd rst_n 1k
 * wait_sel pins through 1 kohm; the run stops 4.5 us after the sixth wait ends
-.param wait_sel=1
+.param wait_sel=2
 .param tstop={0.5u + 6*pow(2, wait_sel + 5)*62.5n + 4.5u}
 vws0 ws0_source 0 {vdd*(wait_sel - 2*floor(wait_sel/2))}
 vws1 ws1_source 0 {vdd*(floor(wait_sel/2) - 2*floor(wait_sel/4))}

@@ -57,7 +57,7 @@ save v(xi) v(cmp_out) v(vdd)
 * reltol 1e-3 with steps up to 2 ns moved the trip by at most 1.2 mV against 1e-4 in two
 * mismatch samples at ss_cold, in half the time. Steps up to 4 ns stopped a quarter of the
 * samples with "timestep too small" in the p-well diodes of the followers at the strobe.
-tran 1n $&t_stop 0 2n
+tran 1n $&t_stop 0 1n
 
 * In each frame the latch is read in cycle 9, after the strobe and before sample clears
 * it, and once more in cycle 3, where sample must hold it at 0. The amplitude at xi is

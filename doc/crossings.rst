@@ -3,86 +3,146 @@ Crossing runs
 
 The CI corners pair slow devices with cold, low supply and high passives
 (ss_cold) and fast devices with hot, high supply and low passives (ff_hot).
-The specification also asks for the crossings those corners leave out. We ran
-the whole-circuit lock bench there, outside CI, all on the schematic.
+The crossings that those corners leave out are three more corners in
+``doc/crossings/crossings.toml``, which includes the sign-off configuration
+and is run with ``signoff sim`` outside CI:
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - Run
-     - Locked code
-     - Peak at xi
-     - Supply current
-     - Envelope ripple
-   * - fast, 85 C, 1.08 V, passives bcs
-     - ``signoff sim signoff/nerite.toml lock --corner ff_hot --at vdd=1.08``
-     - 21
-     - 0.316 V
-     - 158.8 uA
-     - 0.26 mV
-   * - slow, -40 C, 1.08 V, passives bcs
-     - the lock deck run by ngspice alone, with mos_ss, res_bcs and cap_bcs
+   * - Corner
+     - Devices
+     - Supply, temperature
+     - Passives
+   * - ``ss_cold_bcs``
+     - slow
+     - 1.08 V, -40 C
+     - bcs
+   * - ``ff_hot_wcs``
+     - fast
+     - 1.32 V, 85 C
+     - wcs
+   * - ``ff_hot_low``
+     - fast
+     - 1.08 V, 85 C
+     - bcs
+
+Every figure below simulates the extracted core and DAC, with fingers merged,
+and the other blocks as schematics.
+
+Whole circuit
+-------------
+
+``signoff sim doc/crossings/crossings.toml lock --corner
+ss_cold_bcs,ff_hot_wcs,ff_hot_low --samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - ff_hot_low
+   * - Locked code
      - 15
-     - 0.335 V
-     - 127.0 uA
-     - 0.26 mV
-   * - fast, 85 C, 1.32 V, passives wcs
-     - the lock deck run by ngspice alone, with mos_ff, res_wcs and cap_wcs
-     - 21
-     - 0.306 V
-     - 169.2 uA
-     - 0.35 mV
+     - 19
+     - 15
+   * - Peak at xi once locked
+     - 0.341 V
+     - 0.314 V
+     - 0.328 V
+   * - Supply current once locked
+     - 141.7 uA
+     - 185.9 uA
+     - 153.9 uA
+   * - Negative rail once locked
+     - -0.280 V
+     - -0.351 V
+     - -0.229 V
+   * - Envelope ripple
+     - 0.25 mV
+     - 0.33 mV
+     - 0.27 mV
 
-The search locks inside the window at every crossing. At the fast, hot,
-1.08 V crossing the amplitude-against-code run
-(``signoff sim signoff/nerite.toml ampcode --corner ff_hot --at vdd=1.08
---at code=16``) gives a peak of 0.281 V at code 16 with Mn's least drain
-voltage at 0.019 V, the headroom fault that stays open in the pending list.
+These runs used a threshold of 0.319 V. The threshold has since moved to
+0.314 V, which lowers the trip by about 5 mV. The search locks inside the
+window at every crossing.
 
-Each block's own bench was run at the crossings too. The fast, hot, 1.08 V
-figures come from ``signoff sim signoff/nerite.toml BENCH --corner ff_hot
---at vdd=1.08``; the passive crossings from the decks run by ngspice alone
-with the corner libraries named by hand.
+The fast, hot, 1.08 V crossing is where Mn has the least drain headroom,
+because xi's mean is lowest there and the rail is shallowest.
+``signoff sim doc/crossings/crossings.toml ampcode --corner ff_hot_low
+--samples 0`` gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Peak at xi
+     - Mn's least VDS
+     - DAC floor's least VSD
+   * - 16
+     - 0.339 V
+     - 0.177 V
+     - 0.464 V
+   * - 31
+     - 0.472 V
+     - 0.017 V
+     - 0.446 V
+
+Code 31 clears 0.45 V and code 16 keeps Mn's drain above its 0.1 V budget.
+
+Changed blocks
+--------------
+
+``signoff sim doc/crossings/crossings.toml dac shift rneg --corner
+ss_cold_bcs,ff_hot_wcs,ff_hot_low --samples 0``:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (bench)
-     - fast, 85 C, 1.08 V, bcs
-     - slow, -40 C, 1.08 V, bcs
-     - fast, 85 C, 1.32 V, wcs
-   * - Duty at 0.25 / 0.40 V (squarer)
-     - 50.39 / 50.39%
-     - 51.52 / 51.16%
-     - 49.44 / 49.44%
-   * - Hysteresis at xi (squarer_hyst)
-     - 5.45 mV
-     - 9.19 mV
-     - 3.47 mV
-   * - Bias settling, ringing (powerup)
-     - 9.8 us, 0 mV
-     - 11.4 us, 0 mV
-     - 9.9 us, 0 mV
-   * - Gain, crest error (detector)
-     - 0.826, 13.8 mV
-     - 0.868, 21.0 mV
-     - 0.850, 18.6 mV
-   * - Error 16 cycles after a fall / rise of xi's mean (detector)
-     - 3.2 / 5.6 mV
-     - 1.4 / 3.0 mV
-     - 4.5 / 8.7 mV
-   * - Trip error, kickback (comparator)
-     - 11.0, 11.8 mV
-     - 10.4, 8.6 mV
-     - 10.2, 10.3 mV
-   * - Amplitude at the trip (comparator)
-     - 0.317 V
-     - 0.329 V
-     - 0.305 V
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - ff_hot_low
+   * - Rneg at full drive, 1.08 V, -40 / 85 C (rneg)
+     - 769 / 626 ohm
+     - 697 / 543 ohm
+     - 767 / 624 ohm
+   * - Level shift with mid at 0.1 V (shift)
+     - 0.492 V
+     - 0.680 V
+     - 0.470 V
+   * - Negative rail (shift)
+     - -0.277 V
+     - -0.351 V
+     - -0.224 V
+   * - Pump and reference supply current (shift)
+     - 10.2 uA
+     - 21.1 uA
+     - 14.2 uA
+   * - Least DAC step (dac)
+     - 0.999 LSB
+     - 1.000 LSB
+     - 1.000 LSB
+   * - Code 31 current (dac)
+     - 173.4 uA
+     - 177.8 uA
+     - 176.4 uA
 
-Every block keeps working at the crossings. The detector's crest and step
-errors miss their rows there as they do at the CI corners, and stay on the
-pending list with those rows. The squarer's hysteresis comes within 0.8 mV
-of its 10 mV bound with slow devices and low passives, and the trip with
-them lies 2 mV inside its window.
+Every row holds at the crossings. The shift is largest with fast devices and
+high passives at 1.32 V, where the DAC has the most headroom.
+
+Search wait at ss_cold
+----------------------
+
+The lock bench was run once at ss_cold with ``wait_sel`` 2, twice the wait of
+the CI runs (``signoff sim signoff/nerite.toml lock --corner ss_cold --at
+wait_sel=2 --samples 0``, threshold 0.319 V). It locked code 20 with a peak of
+0.331 V, as the CI run at ``wait_sel`` 1 does (README), so the 64-cycle wait
+of the benches is settled at ss_cold. The run took 1,226 s.
+
+Blocks left alone
+-----------------
+
+The squarer was not changed, and its crossing runs of the first circuit stand
+(schematic): duty 49.4 to 51.5% and hysteresis 3.5 to 9.2 mV at xi.

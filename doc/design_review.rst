@@ -254,3 +254,63 @@ This table keeps each finding with the run or test that covers it. A row of ``si
      - serious
      - The tally below, from the measured seconds of each bench.
      - The tally below and the CI wall time of each landing.
+
+CI time
+-------
+
+The tally below comes from the clean-clone ``.ci/run`` of 2026-12-25, which
+took 23 min 47 s on 8 cores. Each run's seconds are the wall time of its run
+folder, with up to eight runs side by side, which makes each run slower than
+it is alone. The whole-circuit benches simulate the extracted core and DAC
+with their fingers merged; with every finger as Magic extracts it, an ampcode
+run took over twice as long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds each
+     - CPU-minutes
+   * - lock, 3 corners and 8 mismatch samples at ss_cold
+     - 11
+     - 299 to 333
+     - 57.2
+   * - trip, 3 corners and 30 mismatch samples at ss_cold
+     - 33
+     - 8 to 62
+     - 29.9
+   * - ampcode, codes 16 and 31 at 3 corners
+     - 6
+     - 183 to 203
+     - 19.4
+   * - powerup, 3 corners with and without the clock
+     - 6
+     - 26 to 172
+     - 9.2
+   * - comparator
+     - 3
+     - 116
+     - 5.8
+   * - flow (stock OpenROAD flow)
+     - 1
+     - 190
+     - 3.2
+   * - dac, 3 corners and 30 samples
+     - 33
+     - 3 to 4
+     - 1.9
+   * - detector, squarer, squarer_hyst, dead, shift
+     - 18
+     - 12 to 29
+     - 5.0
+   * - rneg, 3 corners at two temperatures and 30 samples
+     - 36
+     - under 1
+     - 0.4
+
+That is 132 CPU-minutes of benches in ``signoff run signoff/nerite.toml``
+(1,070 s of wall time), plus the planted fault (30 s), the two drawn blocks'
+configurations (about 1 min), the build and ``make test`` (249 s). The model
+bench and the logic bench come next and must fit in the 20 minutes left below
+the 45-minute bound.

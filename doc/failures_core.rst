@@ -48,6 +48,21 @@ time and moves the peak between 7 and 8 us by under 1 mV, while a 1 ns step limi
 and the bridges' edge times make no difference. The bench now uses
 ``reltol=1e-3`` and releases reset at 0.5 us.
 
+Whole-circuit runs slowed by the extracted fingers
+--------------------------------------------------
+
+With the drawn DAC, Magic's netlist held 595 transistors where the schematic
+holds 60, one for every finger. An ampcode run at tt, code 31, with that
+netlist had not finished after 930 s and was stopped, while the same run with
+fingers merged took 436 s with as many runs beside it (``signoff sim
+signoff/nerite.toml ampcode --corner tt``, design runs). ``layout/merge_fingers.py``
+now merges the fingers that share all four nets, the length and the finger
+width into one device with the summed width, junction areas and finger count,
+so each merged device still draws its mismatch for its whole area. The
+whole-circuit benches simulate that netlist (the DAC with 28 devices) through
+the ``extracted`` key of signoff. Run alone beside one other run, the merged
+ampcode run took 184 s against 239 s with the schematics.
+
 Rneg closed form
 ----------------
 

@@ -145,3 +145,18 @@ sized for offset or trimmed.
 The first cut of the bench allowed steps of up to 4 ns and stopped in 8 of
 the 30 samples with "timestep too small" in the p-well diode of a follower,
 at the strobe. Steps of up to 2 ns run every sample.
+
+Trip samples stopping on the p-well diode
+-----------------------------------------
+
+In the first clean-clone CI run with the threshold at 0.314 V and the ramp
+cut to 0.25 to 0.37 V, samples 8 and 29 of the 30 at ss_cold stopped with
+"timestep too small" in the p-well diode of the replica follower, so the
+spread row got no figure. Both ran to the end with ``reltol=1e-4`` in place
+of ``1e-3`` (trip at 0.3219 and 0.3177 V, the two decks of signoff's run
+folders rerun by ngspice alone) and also with a 1 ns step limit in place of
+2 ns (0.3251 and 0.3172 V). A 30-sample run with ``reltol=1e-4`` then stopped
+in sample 7 on the detector's p-well diode, which the 1 ns step limit ran
+(0.3291 V), as did ``reltol=1e-4`` with a gmin of 1e-11 (0.3295 V). The deck
+now keeps ``reltol=1e-3`` with steps of at most 1 ns, which ran all three
+samples and takes about as long as ``reltol=1e-4``.

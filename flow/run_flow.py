@@ -129,7 +129,8 @@ def tool_env():
     # Yosys's abc hangs with a long TMPDIR or a dumb terminal.
     env["TMPDIR"] = "/tmp"
     env["TERM"] = "xterm"
-    env.setdefault("PDK_ROOT", "/opt/pdk")
+    if not env.get("PDK_ROOT"):
+        raise FlowError("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
     return env
 
 

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Adds nSD and EXTBlock over the rhigh resistors of a Magic GDS, in place: rhigh_implants.py GDS TOPCELL."""
-import os
 import sys
 
 import klayout.db as db
+
+import rules
 
 PSD = (14, 0)
 NSD = (7, 0)
@@ -16,38 +17,23 @@ class ImplantError(Exception):
     pass
 
 
-def merged(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    region = db.Region(top.begin_shapes_rec(index))
-    region.merge()
-    return region
-
-
 def add_implants(path, top_name):
     """Copies each pSD area that holds a PolyRes body onto nSD and EXTBlock; returns how many."""
-    if not os.path.isfile(path):
-        raise ImplantError(f"{path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise ImplantError(f"{path}: not readable as a layout ({str(error).splitlines()[0]})") from None
-    top = layout.cell(top_name)
-    if top is None:
-        raise ImplantError(f"{path}: no cell {top_name}")
+        layout, top = rules.load(path, top_name)
+    except rules.RuleError as error:
+        raise ImplantError(str(error)) from None
 
-    bodies = merged(layout, top, POLYRES)
+    bodies = rules.shapes(layout, top, POLYRES)
     if bodies.is_empty():
         raise ImplantError(f"{path}: {top_name} holds no rhigh body (PolyRes)")
 
     # rhigh wants nSD identical to its pSD (Rhi.b) and EXTBlock 0.18 um around its poly (Rhi.e),
     # which is where Magic puts the pSD.
-    implant = merged(layout, top, PSD).interacting(bodies)
+    implant = rules.shapes(layout, top, PSD).interacting(bodies)
     if bodies.not_inside(implant).count() > 0:
         raise ImplantError(f"{path}: a PolyRes body in {top_name} lies outside pSD")
-    if not (implant & merged(layout, top, ACTIV)).is_empty():
+    if not (implant & rules.shapes(layout, top, ACTIV)).is_empty():
         raise ImplantError(f"{path}: the pSD over a resistor in {top_name} also covers Activ")
 
     for layer in (NSD, EXTBLOCK):

@@ -33,7 +33,7 @@ layout: layout-core
 
 layout-core: $(LAYOUT_DIR)/xo_core.gds
 
-$(LAYOUT_DIR)/xo_core.gds: layout/xo_core.tcl layout/rhigh_implants.py
+$(LAYOUT_DIR)/xo_core.gds: layout/xo_core.tcl layout/rhigh_implants.py layout/rules.py
 	@test -n "$(PYTHON_EXE)" || { echo "layout-core: PYTHON_EXE is not set" >&2; exit 1; }
 	@mkdir -p $(@D)
 	@rm -f $@

@@ -1,12 +1,9 @@
 import math
-import os
-import subprocess
-import sys
 
 import pytest
 
-ROOT = os.path.join(os.path.dirname(__file__), "..")
-POST = os.path.join(ROOT, "benches", "post_dead.py")
+from post_scripts import run_post, write_wrdata
+
 VDD = 1.2
 RELEASE = 0.5e-6
 STOP = 3.5e-6
@@ -20,22 +17,11 @@ def held(t):
 
 
 def write(folder, state, stop=STOP):
-    lines = []
-    for index in range(int(round(stop / STEP)) + 1):
-        t = index * STEP
-        values = state(t)
-        lines.append(" ".join(f"{t:.10e} {values[name]:.10e}" for name in NAMES))
-    (folder / "dead.dat").write_text("\n".join(lines) + "\n")
+    write_wrdata(folder / "dead.dat", NAMES, state, stop, STEP)
 
 
 def post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    done = subprocess.run([sys.executable, POST], capture_output=True, text=True, env=environment)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return done.returncode, figures
+    return run_post("post_dead.py", folder, SIGNOFF_VDD=VDD)
 
 
 def test_held_state(tmp_path):

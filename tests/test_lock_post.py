@@ -1,12 +1,10 @@
 import math
 import os
-import subprocess
-import sys
 
 import pytest
 
-ROOT = os.path.join(os.path.dirname(__file__), "..")
-POST = os.path.join(ROOT, "benches", "post_lock.py")
+from post_scripts import run_post, write_wrdata
+
 VDD = 1.2
 PERIOD = 62.5e-9
 WAIT = 64 * PERIOD
@@ -40,24 +38,13 @@ def run_state(t, code=17, lock=LOCK, motional_locked=1e-3):
 
 
 def write(folder, state=run_state, names=NAMES, stop=STOP):
-    lines = []
-    for index in range(int(round(stop / STEP)) + 1):
-        t = index * STEP
-        values = state(t)
-        lines.append(" ".join(f"{t:.10e} {values[name]:.10e}" for name in names))
-    (folder / "lock.dat").write_text("\n".join(lines) + "\n")
+    write_wrdata(folder / "lock.dat", names, state, stop, STEP)
     (folder / "run.sp").write_text("* stand-in deck\n")
     os.utime(folder / "run.sp", (0, 0))
 
 
 def post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    done = subprocess.run([sys.executable, POST], capture_output=True, text=True, env=environment)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return done.returncode, figures
+    return run_post("post_lock.py", folder, SIGNOFF_VDD=VDD)
 
 
 def test_known_lock(tmp_path):

@@ -1,12 +1,9 @@
 import math
-import os
-import subprocess
-import sys
 
 import pytest
 
-ROOT = os.path.join(os.path.dirname(__file__), "..")
-POST = os.path.join(ROOT, "benches", "post_powerup.py")
+from post_scripts import run_post, write_wrdata
+
 STOP = 80e-6
 STEP = 20e-9
 NAMES = ["xi", "vb", "sb", "vneg"]
@@ -17,22 +14,11 @@ def settling(t, final, start, tau):
 
 
 def write(folder, state, names=NAMES):
-    lines = []
-    for index in range(int(round(STOP / STEP)) + 1):
-        t = index * STEP
-        values = state(t)
-        lines.append(" ".join(f"{t:.10e} {values[name]:.10e}" for name in names))
-    (folder / "powerup.dat").write_text("\n".join(lines) + "\n")
+    write_wrdata(folder / "powerup.dat", names, state, STOP, STEP)
 
 
 def post(folder, clock):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CLOCK=str(clock))
-    done = subprocess.run([sys.executable, POST], capture_output=True, text=True, env=environment)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return done.returncode, figures
+    return run_post("post_powerup.py", folder, SIGNOFF_CLOCK=clock)
 
 
 def idle(t):

@@ -7,68 +7,103 @@ NERITE-CLOCK is a 16 MHz Pierce crystal oscillator for a microcontroller, built 
                |                         pad   +--[ crystal ]--+   pad
  ibias -->  xo_dac ----------- xo -------------+               +---------- xi
  (10 uA)   floor, 5-bit DAC,   |               +---------------+           |
-           start-up leg        +- xo_core: Mn, Rb with level shift, C1, C2 +
-             ^ leg_en, dac[4:0]                                            | AC coupled
+           start-up leg        +- xo_core: Mn, Rb1 / Rb2, C1, C2 ----------+
+             ^ leg_en, dac[4:0]     | mid                                  |
+             |               xo_shift: sink on a pumped -0.3 V rail <--+   | AC coupled
    +---------+---------+  det_rst  +------------+ det, rep +------------+  |
    | xo_search (SV)    +---------->| xo_peak    +--------->| xo_comp    |<-+-- vref
    | wait_sel, rst_n   | sample,   | followers, |          | flying cap,|  |
    | code, locked      | strobe -->| hold cap   |          | StrongARM  |  |
    +---------^---------+<----------+------------+  cmp_out +------------+  |
-             | clk                                                         |
+             | clk ----------------------------------------------------+   |
           buffer <-- clk_out <-- xo_squarer (AC coupled, Schmitt) <--------+
 ```
 
+Mn keeps its drain voltage at the current peak because xo sits above xi by the drop across Rb1. The current of that drop leaves the Rb midpoint through a sink in `xo_shift`, which sits on a negative rail pumped from the logic's clock buffer and clamped near -0.3 V, so the sink still works when xi's mean falls to 0 V at lock. The sink's current is vdd across four rhigh units matched to Rb1, so the shift is a ratio of resistors (0.58 to 0.59 V at the three corners). Before the clock runs, a path to vss holds the rail near zero and start-up does not need it.
+
 ## Results
 
-Every figure below comes from a transistor-level schematic simulation in ngspice (no layout is drawn yet) with the Q = 30 bench crystal where a transient needs one. Each names the run that made it: `signoff sim signoff/nerite.toml BENCH --corner CORNER` for one bench, or the whole `signoff run signoff/nerite.toml` of CI. The corners are tt (1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C, passives wcs) and ff_hot (fast, 1.32 V, 85 C, passives bcs).
+Every figure below comes from ngspice with the Q = 30 bench crystal where a transient needs one. The core and the DAC are drawn: the whole-circuit and block benches simulate their netlists as Magic extracts them from the layout (capacitance only, with the fingers of each transistor merged into one device by `layout/merge_fingers.py`), and every other block as its schematic. signoff labels such a run "schematic" because not every block is drawn. The corners are tt (1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C, passives wcs) and ff_hot (fast, 1.32 V, 85 C, passives bcs). Unless marked, figures come from the whole `signoff run signoff/nerite.toml` of `.ci/run` on a clean clone on 2026-12-25, which took 23 min 47 s on 8 cores and ended `SIGNOFF OPEN` with 43 of 48 items met.
 
-Specification rows. The lock, squarer, power-up and rneg figures come from the whole `signoff run` of 2026-12-25; the rneg rows run at 1.08 V at both ends of the temperature range at every process corner.
+Specification rows (extracted core and DAC):
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| Rneg at full drive, 1.08 V, -40 C / 85 C (`rneg.rneg_ohm`) | at least 400 ohm | 724 / 581 | 655 / 536 | 765 / 625 | met |
-| Rneg, least of 30 mismatch samples, ss_cold (`rneg.rneg_ohm`) | at least 400 ohm | | 622 | | met |
+| Rneg at full drive, 1.08 V, -40 C / 85 C (`rneg.rneg_ohm`) | at least 400 ohm | 730 / 582 | 686 / 539 | 767 / 624 | met |
+| Rneg, least of 30 mismatch samples, ss_cold (`rneg.rneg_ohm`) | at least 400 ohm | | 681 | | met |
 | Whole circuit locks (`lock.locked`) | 1 | 1 | 1 | 1 | met |
-| Settled peak at xi once locked (`lock.peak_v`) | 0.25 to 0.40 V | 0.321 | 0.328 | 0.316 | met |
-| Locked code (`lock.code`) | | 17 | 20 | 21 | |
-| Supply current once locked, `ibias` included (`lock.idd_ua`) | at most 250 uA at tt | 141.5 | 146.3 | 169.0 | met |
+| Settled peak at xi once locked (`lock.peak_v`) | 0.25 to 0.40 V | 0.314 | 0.320 | 0.324 | met |
+| Locked code (`lock.code`) | | 16 | 19 | 15 | |
+| Supply current once locked, `ibias` and the rail's pump included (`lock.idd_ua`) | at most 250 uA at tt | 157.6 | 157.5 | 168.6 | met |
 | Squarer duty cycle, 0.25 / 0.40 V at xi (`squarer.duty_pct`) | 45 to 55% | 50.7 / 50.6 | 51.5 / 51.2 | 49.5 / 49.5 | met |
-| Bias settling after the supply ramp (`powerup.settle_us`) | at most 100 us | 10.1 | 20.2 | 9.9 | met |
+| Bias settling after the supply ramp (`powerup.settle_us`) | at most 100 us | 9.9 | 15.8 | 9.9 | met |
 | Ringing with the motional arm removed (`powerup.ring_mv`) | at most 10 mV | 0.0 | 0.0 | 0.0 | met |
 | Search logic through the stock flow: routing violations (`flow.route_violations`) | 0 | 0 | | | met |
 | Worst setup / hold slack at the slow and fast corners, 5% derate (`flow.setup_slack_ns`, `flow.hold_slack_ns`) | at least 0 ns | 47.56 / 0.129 | | | met |
 | Model agreement and the search logic's bench around the model | | | | | not built (pending) |
 
-The flow rows come from `signoff sim` of the flow bench (`make -s flow`, 601 cells with 47 flip-flops, 7,889 um2 of cells in a 130 by 130 um core); the flow reads timing at its own slow and fast corners.
+The supply current once locked holds everything but the search logic, whose clock still runs after the lock and whose current the co-simulation does not see; the clock gate that stops it is not built yet (pending, design review CR4). The flow rows come from `make -s flow` (601 cells with 47 flip-flops, 7,889 um2 of cells in a 130 by 130 um core); the flow reads timing at its own slow and fast corners.
 
-The project's own rows, from the same run except where marked.
+The project's own rows, from the same run:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| Peak at code 31, leg off (`ampcode.peak_v`) | at least 0.45 V | 0.421 | 0.430 | 0.391 | missed (pending) |
-| Mn's least VDS at code 16 (`ampcode.mn_vds_min`) | at least 0.1 V | 0.078 | 0.296 | 0.019 | missed (pending) |
-| DAC floor source's least VSD at code 16 (`ampcode.dac_vsd_min`) | at least 0.2 V | 0.590 | 0.371 | 0.787 | met |
-| Envelope ripple once locked (`lock.ripple_mv`) | at most 5 mV | 0.36 | 0.27 | 0.21 | met |
+| Peak at code 31, leg off (`ampcode.peak_v`) | at least 0.45 V | 0.494 | 0.459 | 0.477 | met |
+| Mn's least VDS at code 16 (`ampcode.mn_vds_min`) | at least 0.1 V | 0.392 | 0.453 | 0.292 | met |
+| DAC floor source's least VSD at code 16 (`ampcode.dac_vsd_min`) | at least 0.2 V | 0.408 | 0.249 | 0.601 | met |
+| Level shift across Rb1, mid at 0.1 V (`shift.shift_v`) | 0.40 to 0.75 V | 0.593 | 0.584 | 0.592 | met |
+| Negative rail, clock running (`shift.vneg_v`) | -0.5 to -0.2 V | -0.325 | -0.365 | -0.264 | met |
+| Pump and sink reference supply current (`shift.idd_ua`) | at most 25 uA | 15.1 | 11.2 | 18.7 | met |
+| Rail after the supply ramp, no clock (`powerup.vneg_v`) | -0.05 to 0.2 V | 0.130 | 0.114 | 0.136 | met |
+| Rail at 80% of its level after the supply ramp, clock running (`powerup.rail_us`) | at most 100 us | 10.0 | 10.9 | 8.3 | met |
+| Rail at the end of that run (`powerup.vneg_v`, clock running) | -0.5 to -0.2 V | -0.328 | -0.366 | -0.270 | met |
+| Rail once locked, last 16 cycles (`lock.vneg_v`) | -0.5 to -0.2 V | -0.327 | -0.365 | -0.270 | met |
+| Supply current over the last 16 cycles (`lock.idd_late_ua`) | at most 250 uA at tt | 157.2 | | | met |
+| Every sample of 8 mismatch samples locks, ss_cold (`lock.locked`) | 1 | | 1 | | met |
+| Settled peak of those 8 samples (`lock.peak_v`), codes 18 to 21 | 0.25 to 0.40 V | | 0.307 to 0.343 | | met |
+| Envelope ripple once locked (`lock.ripple_mv`) | at most 5 mV | 0.42 | 0.44 | 0.22 | met |
 | Wait length, `wait_sel` = 1 (`lock.wait_cycles`) | 64 cycles | 64 | | | met |
-| Wall time of one lock run, one ngspice thread, three runs side by side in `.ci/run` on a clean clone (`lock.run_s`) | | 463 s | 454 s | 474 s | |
+| Dead crystal: never locked, code 31 and leg on after the reset release (`dead.locked`, `dead.code`, `dead.leg_on`) | 0, 31, 1 | 0, 31, 1 | 0, 31, 1 | 0, 31, 1 | met |
+| DAC least step between codes (`dac.min_step_lsb`) | at least 0.5 LSB | 1.000 | 0.999 | 1.000 | met |
+| DAC least step, worst of 30 mismatch samples | at least 0.5 LSB | | 0.900 | | met |
+| DAC code 31 current against 176 uA (`dac.i31_err_pct`) | within 10% | -0.2 | -1.7 | +0.8 | met |
+| The same, 30 mismatch samples | within 10% | | -3.3 to -0.6 | | met |
 | Squarer hysteresis at xi (`squarer_hyst.hyst_mv`) | at most 10 mV | 4.8 | 7.7 | 4.3 | met |
-| Hysteresis over rms input noise from `.noise`, an estimate (goal) | at least 10 | | | | 128, met |
-| Detector gain (`detector.gain`) | 0.8 to 1.05 | 0.859 | 0.877 | 0.832 | met |
-| Detector crest error, 0.25 to 0.40 V (`detector.crest_err_mv`) | at most 6 mV | 11.8 | 15.5 | 12.9 | missed (pending) |
-| Detector error 16 cycles after a 0.25 V fall / rise of xi's mean | at most 5 mV | 2.6 / 5.4 | 6.2 / 9.0 | 3.2 / 5.6 | missed (pending) |
-| Comparator trip error against rep + vref (`comparator.trip_err_mv`)\* | at most 15 mV | 10.4 | 8.5 | 12.4 | met |
-| Kickback on rep (`comparator.kick_mv`)\* | at most 15 mV | 9.6 | 7.2 | 12.3 | met |
-| Amplitude at which detector and comparator trip (`comparator.amp_trip_v`)\* | 0.299 to 0.331 V | 0.316 | 0.321 | 0.315 | met |
+| Hysteresis over rms input noise from `.noise`, an estimate (goal) | at least 10 | | | | met |
+| Detector gain (`detector.gain`) | 0.8 to 1.05 | 0.846 | 0.864 | 0.817 | met |
+| Detector crest error, 0.25 to 0.40 V (`detector.crest_err_mv`) | at most 6 mV | 11.5 | 15.9 | 16.2 | missed (pending) |
+| Detector error 16 cycles after a 0.25 V fall / rise of xi's mean | at most 5 mV | 0.5 / 0.7 | 4.1 / 4.2 | 1.2 / 1.3 | met |
+| Comparator trip error against rep + vref (`comparator.trip_err_mv`) | at most 15 mV | 10.4 | 8.5 | 12.4 | met |
+| Kickback on rep (`comparator.kick_mv`) | at most 15 mV | 9.5 | 7.1 | 12.2 | met |
+| Amplitude at which detector and comparator trip (`comparator.amp_trip_v`) | 0.299 to 0.331 V | 0.313 | 0.319 | 0.311 | met |
+| Trip amplitude on one slow ramp (`trip.amp_trip_v`) | 0.299 to 0.331 V | 0.315 | 0.321 | 0.314 | met |
+| Sigma of that trip over 30 mismatch samples, ss_cold | at most 6 mV (18 mV at 3 sigma) | | TRIP_SIGMA | | missed (pending) |
+| Lock run wall time, one ngspice thread, eleven runs side by side (`lock.run_s`) | | 329 s | 323 s | 332 s | |
 
-\* From `signoff sim signoff/nerite.toml comparator`, run after the comparator deck was made to apply its own vref of 0.319 V throughout.
+The drive level and the xi pad diode's forward current (design review CR6) come from the same lock runs. The crystal's motional resistance takes 85, 82 and 74 uW at full drive and 14.4, 16.6 and 13.6 uW once locked (tt, ss_cold, ff_hot). The pad diode to vss conducts 0.38 uA at its peak at full drive at tt and 10.4 uA at ff_hot, where xi swings furthest below vss, and at most 0.005 uA once locked.
 
-The search at tt, from the lock bench of that run, and the amplitude against code at tt with the leg off, from `signoff sim signoff/nerite.toml ampcode --corner tt --at code=0,4,8,12,16,20,24,28,31` (both schematic, drawn by `doc/plots/make_plots.py`):
+The search at tt, from the lock bench of that run, and the amplitude against code at tt with the leg off, from `signoff sim signoff/nerite.toml ampcode --corner tt --at code=0,4,8,12,16,20,24,28,31` (both with the extracted core and DAC, drawn by `doc/plots/make_plots.py`):
 
 ![Lock at tt](doc/plots/lock_tt.png)
 
 ![Amplitude against code at tt](doc/plots/ampcode_tt.png)
 
-Between codes 12 and 16 Mn's drain falls below its budget of 0.1 V at the current peak, and above that Mn runs into triode at the crest, so the amplitude rises more slowly and code 31 stays at 0.42 V. The trip at 0.315 V still lies near code 17, where the whole circuit locked.
+The amplitude rises by about 12 mV a code, from 0.12 V at code 0 to 0.49 V at code 31, and Mn's drain stays above 0.1 V up to code 28 at tt.
+
+### Layout
+
+The core and the DAC are drawn by `layout/xo_core.tcl` and `layout/xo_dac.tcl` with the kit's Magic device generators. Both end `SIGNOFF PASS` in their own configurations (`signoff/xo_core.toml`, `signoff/xo_dac.toml`): no error in the kit's DRC deck, an LVS match, and the block's own rows met on the extracted netlist.
+
+| block | size | area | own rows (extracted) |
+|---|---|---|---|
+| `xo_core` | 217.2 x 162.3 um | 35,252 um2 | Mn's gm at 412 uA, 1.08 V: 5.41 to 7.58 mS (at least 4.5); farthest N+ from a substrate tie 5.4 um (LU.b, at most 20); no wide-line spacing error |
+| `xo_dac` | | 5,009 um2 | least step 1.000 LSB; farthest N+ from a substrate tie 1.5 um; no wide-line spacing error |
+
+C1 and C2 take most of the core: seven 63 um cap_cmim units on a shared Metal5 plane, with Mn between them and the two rhigh halves below it. The DAC's 31 unit PMOS devices sit in a common-centroid array with a ring of dummies, the switches and inverters above it and the floor, leg and reference below.
+
+![xo_core layout](doc/plots/xo_core_layout.png)
+
+![xo_dac layout](doc/plots/xo_dac_layout.png)
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending` with their reasons. The design review and the run that covers each of its findings are in `doc/design_review.rst`, and the runs at the crossings of the corners (fast and hot at 1.08 V, passives against transistors) in `doc/crossings.rst`. Design failures met on the way are kept in `doc/failures_*.rst`.
 
@@ -84,7 +119,7 @@ Tests:
 
     make test
 
-`.ci/run` installs what it needs, builds everything from source, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
+`.ci/run` installs what it needs, builds everything from source (netlists, gm/ID tables, the co-simulated logic, both layouts and their extracted netlists), runs `signoff run` on every configuration in `signoff/` (`nerite.toml` for the specification, `xo_core.toml` and `xo_dac.toml` for the drawn blocks), prints `signoff/pending` and runs `make test`. The runs at the crossings of the corners use `doc/crossings/crossings.toml` with `signoff sim` outside CI.
 
 ## Ports
 
@@ -93,7 +128,7 @@ Tests:
 | `vdd`, `vss` | supply | 1.2 V core supply (1.08 to 1.32 V) |
 | `xi`, `xo` | analog | crystal pins, through the pads |
 | `ibias` | analog | 10 uA sunk by the microcontroller's bias block |
-| `vref` | analog | amplitude threshold from the microcontroller, 0.319 V, which puts the trip at a 0.315 V peak; draws only the flying capacitor's charge |
+| `vref` | analog | amplitude threshold from the microcontroller, 0.314 V, which puts the trip at a 0.315 V peak at tt; draws only the flying capacitor's charge |
 | `rst_n` | input | asynchronous reset, active low: full drive and a new calibration |
 | `wait_sel[3:0]` | input | each step waits 2^(wait_sel+5) clock cycles (32 to 1,048,576); read when reset is released. The real crystal needs 11 or more |
 | `clk_out` | output | squared 16 MHz clock, one standard-cell load |
@@ -105,10 +140,12 @@ Tests:
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells; `xo_core` and `xo_dac` are typed out by their scripts beside them |
+| `xschem/` | leaf cells, drawn in xschem; only the DAC's regular array is typed out, by `xo_dac.py` beside it |
 | `spice/` | top level `nerite_clock` and the bench board (pads, bond wires, crystals), hand-written |
 | `rtl/` | search logic `xo_search` |
+| `layout/` | Magic scripts of the core and the DAC, the rhigh implant step, the finger merge of the extracted netlists and our own check of LU.b and the wide-line spacing |
 | `sizing/` | gm/ID sweeps of the kit (`make gmid`) and the sizing scripts of each block |
-| `benches/` | ngspice decks and their measurement scripts |
-| `signoff/` | sign-off configuration, the locked specification rows and the pending list |
-| `tests/` | tests of the measurements, the logic, the tables and the benches |
+| `benches/` | ngspice decks, their measurement scripts and the co-simulation shell of the logic |
+| `signoff/` | sign-off configurations, the locked specification rows and the pending list |
+| `tests/` | tests of the measurements, the scripts, the logic and the benches |
+| `doc/` | design review, crossing runs, design failure notes and plots |
