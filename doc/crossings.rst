@@ -64,9 +64,9 @@ ss_cold_bcs,ff_hot_wcs,ff_hot_low --samples 0``:
      - 0.33 mV
      - 0.27 mV
 
-These runs used a threshold of 0.319 V. The threshold has since moved to
-0.314 V, which lowers the trip by about 5 mV. The search locks inside the
-window at every crossing.
+These runs used a threshold of 0.319 V and 64-cycle waits. The threshold has
+since moved to 0.314 V, which lowers the trip by about 5 mV, and the waits to
+128 cycles. The search locks inside the window at every crossing.
 
 The fast, hot, 1.08 V crossing is where Mn has the least drain headroom,
 because xi's mean is lowest there and the rail is shallowest.
@@ -136,10 +136,14 @@ Search wait at ss_cold
 ----------------------
 
 The lock bench was run once at ss_cold with ``wait_sel`` 2, twice the wait of
-the CI runs (``signoff sim signoff/nerite.toml lock --corner ss_cold --at
-wait_sel=2 --samples 0``, threshold 0.319 V). It locked code 20 with a peak of
-0.331 V, as the CI run at ``wait_sel`` 1 does (README), so the 64-cycle wait
-of the benches is settled at ss_cold. The run took 1,226 s.
+the first CI runs (``signoff sim signoff/nerite.toml lock --corner ss_cold
+--at wait_sel=2 --samples 0``, threshold 0.314 V, 584 s). It locked code 20
+with a peak of 0.331 V, where the clean-clone CI run with ``wait_sel`` 1
+locked code 19 with 0.320 V. Code 19 lies right at the trip there, and a
+64-cycle trial after a higher code had not settled, so the benches' wait
+went up to 128 cycles (``wait_sel`` 2 in the lock bench). The clean-clone
+CI run at 128 cycles locked code 20 with 0.331 V at ss_cold, as the run
+above did.
 
 Blocks left alone
 -----------------

@@ -189,9 +189,12 @@ This table keeps each finding with the run or test that covers it. A row of ``si
      - At tt a 32-cycle wait locked code 19 where 64 and 128 cycles locked
        code 17.
      - moderate
-     - The lock bench was run at ss_cold with ``wait_sel`` 2 as well. The
-       model's settling error against the wait is not built yet.
-     - The ``wait_sel`` 2 run in ``doc/crossings.rst``; the model is pending.
+     - At ss_cold the lock bench locked code 19 with ``wait_sel`` 1 and code
+       20 with ``wait_sel`` 2, so the whole-circuit benches now wait 128
+       cycles. The model's settling error against the wait is not built yet.
+     - The two ss_cold runs in ``doc/crossings.rst``, and
+       ``lock.wait_cycles`` (row ``wait_length``, 128 cycles); the model is
+       pending.
    * - CR6
      - At full drive xi swings to about -0.5 V, so the xi pad's diode to vss
        could conduct into the substrate.
@@ -258,12 +261,12 @@ This table keeps each finding with the run or test that covers it. A row of ``si
 CI time
 -------
 
-The tally below comes from the clean-clone ``.ci/run`` of 2026-12-25, which
-took 23 min 47 s on 8 cores. Each run's seconds are the wall time of its run
-folder, with up to eight runs side by side, which makes each run slower than
-it is alone. The whole-circuit benches simulate the extracted core and DAC
-with their fingers merged; with every finger as Magic extracts it, an ampcode
-run took over twice as long.
+The tally below comes from the clean-clone ``.ci/run`` of 2026-12-25 with
+the lock bench at 128-cycle waits, which took 31 min 32 s on 8 cores. Each
+run's seconds are the wall time of its run folder, with up to eight runs side
+by side, which makes each run slower than it is alone. The whole-circuit
+benches simulate the extracted core and DAC with their fingers merged; with
+every finger as Magic extracts it, an ampcode run took over twice as long.
 
 .. list-table::
    :header-rows: 1
@@ -274,43 +277,44 @@ run took over twice as long.
      - CPU-minutes
    * - lock, 3 corners and 8 mismatch samples at ss_cold
      - 11
-     - 299 to 333
-     - 57.2
+     - 522 to 556
+     - 98.3
    * - trip, 3 corners and 30 mismatch samples at ss_cold
      - 33
-     - 8 to 62
-     - 29.9
+     - 68 to 88
+     - 46.2
    * - ampcode, codes 16 and 31 at 3 corners
      - 6
-     - 183 to 203
-     - 19.4
+     - 176 to 186
+     - 18.0
    * - powerup, 3 corners with and without the clock
      - 6
-     - 26 to 172
-     - 9.2
+     - 22 to 163
+     - 8.8
    * - comparator
      - 3
-     - 116
-     - 5.8
+     - 108 to 110
+     - 5.4
    * - flow (stock OpenROAD flow)
      - 1
-     - 190
-     - 3.2
+     - 164
+     - 2.7
    * - dac, 3 corners and 30 samples
      - 33
      - 3 to 4
      - 1.9
    * - detector, squarer, squarer_hyst, dead, shift
      - 18
-     - 12 to 29
-     - 5.0
+     - 12 to 28
+     - 4.9
    * - rneg, 3 corners at two temperatures and 30 samples
      - 36
      - under 1
      - 0.4
 
-That is 132 CPU-minutes of benches in ``signoff run signoff/nerite.toml``
-(1,070 s of wall time), plus the planted fault (30 s), the two drawn blocks'
-configurations (about 1 min), the build and ``make test`` (249 s). The model
-bench and the logic bench come next and must fit in the 20 minutes left below
-the 45-minute bound.
+That is 187 CPU-minutes of benches in ``signoff run signoff/nerite.toml``
+(1,478 s of wall time), plus the planted fault (29 s), the two drawn blocks'
+configurations (under 1 min), the build and ``make test`` (302 s). The 64-cycle
+waits of the first run of the day gave 132 CPU-minutes and 23 min 47 s. The
+model bench and the logic bench come next and have about 13 minutes left
+below the 45-minute bound, so the lock runs stay at 8 mismatch samples.

@@ -160,3 +160,10 @@ in sample 7 on the detector's p-well diode, which the 1 ns step limit ran
 (0.3291 V), as did ``reltol=1e-4`` with a gmin of 1e-11 (0.3295 V). The deck
 now keeps ``reltol=1e-3`` with steps of at most 1 ns, which ran all three
 samples and takes about as long as ``reltol=1e-4``.
+
+The clean-clone CI run with that setting then stopped in sample 5 at 60 us,
+on the detector follower's p-well diode, and the 29 others gave a sigma of
+13.8 mV and a mean of 0.3166 V. Each setting tried so far runs the samples
+that stopped before and stops in another one, so the deck keeps the last
+setting and the spread row, pending for its figure anyway, names the one
+sample in 30 that gives no value.

@@ -49,8 +49,8 @@ doc/plots/xo_core_layout.png: $(LAYOUT_DIR)/xo_core.gds doc/plots/plot_layout.py
 	$(PYTHON_EXE) doc/plots/plot_layout.py $< xo_core $@
 
 # Extracted netlists with the parallel fingers of each MOS merged into one device, which the
-# whole-circuit benches simulate: Magic's netlist holds every finger, which made the lock run
-# three times slower. Each merged device keeps the summed width and its finger count.
+# whole-circuit benches simulate: Magic's netlist holds every finger, which made an ampcode run
+# over twice as long. Each merged device keeps the summed width and its finger count.
 .PHONY: extract
 
 all: extract

@@ -31,7 +31,7 @@ def lock_plot(path):
     bottom.set_ylabel("DAC code")
     bottom.set_xlabel("time (us)")
     bottom.grid(True)
-    top.set_title("Lock bench, tt, Q = 30, wait_sel = 1 (extracted core, DAC)")
+    top.set_title("Lock bench, tt, Q = 30, wait_sel = 2 (extracted core, DAC)")
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "lock_tt.png"), dpi=90)
 

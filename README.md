@@ -23,7 +23,7 @@ Mn keeps its drain voltage at the current peak because xo sits above xi by the d
 
 ## Results
 
-Every figure below comes from ngspice with the Q = 30 bench crystal where a transient needs one. The core and the DAC are drawn: the whole-circuit and block benches simulate their netlists as Magic extracts them from the layout (capacitance only, with the fingers of each transistor merged into one device by `layout/merge_fingers.py`), and every other block as its schematic. signoff labels such a run "schematic" because not every block is drawn. The corners are tt (1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C, passives wcs) and ff_hot (fast, 1.32 V, 85 C, passives bcs). Unless marked, figures come from the whole `signoff run signoff/nerite.toml` of `.ci/run` on a clean clone on 2026-12-25, which took 23 min 47 s on 8 cores and ended `SIGNOFF OPEN` with 43 of 48 items met.
+Every figure below comes from ngspice with the Q = 30 bench crystal where a transient needs one. The core and the DAC are drawn: the whole-circuit and block benches simulate their netlists as Magic extracts them from the layout (capacitance only, with the fingers of each transistor merged into one device by `layout/merge_fingers.py`), and every other block as its schematic. signoff labels such a run "schematic" because not every block is drawn. The corners are tt (1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C, passives wcs) and ff_hot (fast, 1.32 V, 85 C, passives bcs). Unless marked, figures come from the whole `signoff run signoff/nerite.toml` of `.ci/run` on a clean clone on 2026-12-25, which took 31 min 32 s on 8 cores and ended `SIGNOFF OPEN` with 43 of 48 items met; the lock bench waits 128 cycles a step (`wait_sel` 2).
 
 Specification rows (extracted core and DAC):
 
@@ -32,9 +32,9 @@ Specification rows (extracted core and DAC):
 | Rneg at full drive, 1.08 V, -40 C / 85 C (`rneg.rneg_ohm`) | at least 400 ohm | 730 / 582 | 686 / 539 | 767 / 624 | met |
 | Rneg, least of 30 mismatch samples, ss_cold (`rneg.rneg_ohm`) | at least 400 ohm | | 681 | | met |
 | Whole circuit locks (`lock.locked`) | 1 | 1 | 1 | 1 | met |
-| Settled peak at xi once locked (`lock.peak_v`) | 0.25 to 0.40 V | 0.314 | 0.320 | 0.324 | met |
-| Locked code (`lock.code`) | | 16 | 19 | 15 | |
-| Supply current once locked, `ibias` and the rail's pump included (`lock.idd_ua`) | at most 250 uA at tt | 157.6 | 157.5 | 168.6 | met |
+| Settled peak at xi once locked (`lock.peak_v`) | 0.25 to 0.40 V | 0.317 | 0.331 | 0.323 | met |
+| Locked code (`lock.code`) | | 16 | 20 | 15 | |
+| Supply current once locked, `ibias` and the rail's pump included (`lock.idd_ua`) | at most 250 uA at tt | 157.4 | 161.0 | 168.8 | met |
 | Squarer duty cycle, 0.25 / 0.40 V at xi (`squarer.duty_pct`) | 45 to 55% | 50.7 / 50.6 | 51.5 / 51.2 | 49.5 / 49.5 | met |
 | Bias settling after the supply ramp (`powerup.settle_us`) | at most 100 us | 9.9 | 15.8 | 9.9 | met |
 | Ringing with the motional arm removed (`powerup.ring_mv`) | at most 10 mV | 0.0 | 0.0 | 0.0 | met |
@@ -57,12 +57,12 @@ The project's own rows, from the same run:
 | Rail after the supply ramp, no clock (`powerup.vneg_v`) | -0.05 to 0.2 V | 0.130 | 0.114 | 0.136 | met |
 | Rail at 80% of its level after the supply ramp, clock running (`powerup.rail_us`) | at most 100 us | 10.0 | 10.9 | 8.3 | met |
 | Rail at the end of that run (`powerup.vneg_v`, clock running) | -0.5 to -0.2 V | -0.328 | -0.366 | -0.270 | met |
-| Rail once locked, last 16 cycles (`lock.vneg_v`) | -0.5 to -0.2 V | -0.327 | -0.365 | -0.270 | met |
+| Rail once locked, last 16 cycles (`lock.vneg_v`) | -0.5 to -0.2 V | -0.327 | -0.365 | -0.269 | met |
 | Supply current over the last 16 cycles (`lock.idd_late_ua`) | at most 250 uA at tt | 157.2 | | | met |
 | Every sample of 8 mismatch samples locks, ss_cold (`lock.locked`) | 1 | | 1 | | met |
-| Settled peak of those 8 samples (`lock.peak_v`), codes 18 to 21 | 0.25 to 0.40 V | | 0.307 to 0.343 | | met |
-| Envelope ripple once locked (`lock.ripple_mv`) | at most 5 mV | 0.42 | 0.44 | 0.22 | met |
-| Wait length, `wait_sel` = 1 (`lock.wait_cycles`) | 64 cycles | 64 | | | met |
+| Settled peak of those 8 samples (`lock.peak_v`), codes 18 to 22 | 0.25 to 0.40 V | | 0.310 to 0.354 | | met |
+| Envelope ripple once locked (`lock.ripple_mv`) | at most 5 mV | 0.21 | 0.26 | 0.15 | met |
+| Wait length, `wait_sel` = 2 (`lock.wait_cycles`) | 128 cycles | 128 | | | met |
 | Dead crystal: never locked, code 31 and leg on after the reset release (`dead.locked`, `dead.code`, `dead.leg_on`) | 0, 31, 1 | 0, 31, 1 | 0, 31, 1 | 0, 31, 1 | met |
 | DAC least step between codes (`dac.min_step_lsb`) | at least 0.5 LSB | 1.000 | 0.999 | 1.000 | met |
 | DAC least step, worst of 30 mismatch samples | at least 0.5 LSB | | 0.900 | | met |
@@ -76,11 +76,11 @@ The project's own rows, from the same run:
 | Comparator trip error against rep + vref (`comparator.trip_err_mv`) | at most 15 mV | 10.4 | 8.5 | 12.4 | met |
 | Kickback on rep (`comparator.kick_mv`) | at most 15 mV | 9.5 | 7.1 | 12.2 | met |
 | Amplitude at which detector and comparator trip (`comparator.amp_trip_v`) | 0.299 to 0.331 V | 0.313 | 0.319 | 0.311 | met |
-| Trip amplitude on one slow ramp (`trip.amp_trip_v`) | 0.299 to 0.331 V | 0.315 | 0.321 | 0.314 | met |
-| Sigma of that trip over 30 mismatch samples, ss_cold | at most 6 mV (18 mV at 3 sigma) | | TRIP_SIGMA | | missed (pending) |
-| Lock run wall time, one ngspice thread, eleven runs side by side (`lock.run_s`) | | 329 s | 323 s | 332 s | |
+| Trip amplitude on one slow ramp (`trip.amp_trip_v`) | 0.299 to 0.331 V | 0.315 | 0.318 | 0.314 | met |
+| Sigma of that trip over mismatch samples, ss_cold (29 of 30 ran) | at most 6 mV (18 mV at 3 sigma) | | 13.8 | | missed (pending) |
+| Lock run wall time, one ngspice thread, eleven runs side by side (`lock.run_s`) | | 538 s | 529 s | 555 s | |
 
-The drive level and the xi pad diode's forward current (design review CR6) come from the same lock runs. The crystal's motional resistance takes 85, 82 and 74 uW at full drive and 14.4, 16.6 and 13.6 uW once locked (tt, ss_cold, ff_hot). The pad diode to vss conducts 0.38 uA at its peak at full drive at tt and 10.4 uA at ff_hot, where xi swings furthest below vss, and at most 0.005 uA once locked.
+The drive level and the xi pad diode's forward current (design review CR6) come from the same lock runs. The crystal's motional resistance takes 93, 91 and 74 uW at full drive and 14.5, 17.5 and 13.7 uW once locked (tt, ss_cold, ff_hot). The pad diode to vss conducts 4.2 uA at its peak at full drive at tt and 9.9 uA at ff_hot, where xi swings furthest below vss, nothing measurable at ss_cold, and at most 0.005 uA once locked.
 
 The search at tt, from the lock bench of that run, and the amplitude against code at tt with the leg off, from `signoff sim signoff/nerite.toml ampcode --corner tt --at code=0,4,8,12,16,20,24,28,31` (both with the extracted core and DAC, drawn by `doc/plots/make_plots.py`):
 
