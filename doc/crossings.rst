@@ -132,6 +132,39 @@ ss_cold_bcs,ff_hot_wcs,ff_hot_low --samples 0``:
 Every row holds at the crossings. The shift is largest with fast devices and
 high passives at 1.32 V, where the DAC has the most headroom.
 
+The detector and comparator changed too (threshold 0.314 V, ``signoff sim
+doc/crossings/crossings.toml detector trip --corner
+ss_cold_bcs,ff_hot_wcs,ff_hot_low --samples 0``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - ff_hot_low
+   * - Detector gain (detector)
+     - 0.855
+     - 0.836
+     - 0.811
+   * - Crest error (detector)
+     - 22.1 mV
+     - 23.1 mV
+     - 15.2 mV
+   * - Error 16 cycles after a fall / rise of xi's mean (detector)
+     - 0.2 / 0.0 mV
+     - 2.0 / 2.4 mV
+     - 1.2 / 1.3 mV
+   * - Trip amplitude (trip)
+     - 0.328 V
+     - 0.299 V
+     - 0.315 V
+
+The crest error misses its row there as at the CI corners, by more, and
+stays pending. The trip with fast devices and high passives lies at the low
+edge of its 0.299 to 0.331 V window, so the window's systematic part is used
+up at that crossing.
+
 Search wait at ss_cold
 ----------------------
 
