@@ -5,12 +5,14 @@ F_CLOCK = 16e6
 CMIM_DENSITY = 1.5e-3  # F/m2
 RHIGH_UNIT = 250e3  # the core's Rb1, w 0.5 um, l 85 um, typical
 
-# sink and its reference
-SHIFT = 0.3  # V across Rb1 at 1.2 V
+# sink and its reference: 0.54 V across Rb1 at 1.2 V keeps Mn out of triode near code 31 at
+# 1.08 V and leaves the DAC floor 0.25 V at ss_cold (ampcode runs at mirror ratios 1.5 to 2.1)
+SHIFT = 0.54
 I_SINK = SHIFT / RHIGH_UNIT
 L_MIRROR = 4e-6
 GM_ID_MIRROR = 12
 REFERENCE_UNITS = 4
+W_REFERENCE = 1.5e-6
 
 # rail
 I_CLAMP = 5e-6
@@ -30,7 +32,9 @@ def main():
     # below vss and the reference diode's VGS above the rail cancel across the corners
     i_reference = 1.2 / (REFERENCE_UNITS * RHIGH_UNIT)
     print(f"reference: {REFERENCE_UNITS} units of {RHIGH_UNIT / 1e3:.0f} kohm, {i_reference * 1e6:.2f} uA at 1.2 V")
-    print(f"sink {I_SINK * 1e6:.2f} uA, mirror ratio {I_SINK / i_reference:.2f}")
+    ratio = I_SINK / i_reference
+    print(f"sink {I_SINK * 1e6:.2f} uA, mirror ratio {ratio:.2f}: Mref W={W_REFERENCE * 1e6:.2f} um,"
+          f" Msink W={ratio * W_REFERENCE * 1e6:.2f} um")
     for corner in ("tt", "ss_cold", "ff_hot"):
         report("Mref", "nmos", corner, i_reference, GM_ID_MIRROR, L_MIRROR, 0.3)
     reference = Table.load("nmos", "tt").size(i_reference, GM_ID_MIRROR, L_MIRROR, 0.3)
