@@ -39,11 +39,11 @@ xq xi_pin xo_pin xtal_q30
 .control
 set num_threads=1
 save v(xi_die) i(vdd) v(locked) v(amp_low) v(xdut.sample) v(clk_out) v(c0) v(c1) v(c2) v(c3) v(c4) v(xdut.leg_en) @d.xip.xdvss.diodevss_2kv[id]
-+ @d.xip.xdvss.diodevss_2kv[capcur] i(v.xq.vkick) v(xdut.xshift.vneg)
++ @d.xip.xdvss.diodevss_2kv[capcur] i(v.xq.vkick) v(xdut.xshift.vneg) v(xdut.clk_gated) v(xdut.xgate.int_gate)
 run
 linearize v(xi_die) i(vdd) v(locked) v(amp_low) v(xdut.sample) v(clk_out) v(c0) v(c1) v(c2) v(c3) v(c4) v(xdut.leg_en) @d.xip.xdvss.diodevss_2kv[id]
-+ @d.xip.xdvss.diodevss_2kv[capcur] i(v.xq.vkick) v(xdut.xshift.vneg)
++ @d.xip.xdvss.diodevss_2kv[capcur] i(v.xq.vkick) v(xdut.xshift.vneg) v(xdut.clk_gated) v(xdut.xgate.int_gate)
 wrdata lock.dat v(xi_die) i(vdd) v(locked) v(amp_low) v(xdut.sample) v(clk_out) v(c0) v(c1) v(c2) v(c3) v(c4) v(xdut.leg_en) @d.xip.xdvss.diodevss_2kv[id]
-+ @d.xip.xdvss.diodevss_2kv[capcur] i(v.xq.vkick) v(xdut.xshift.vneg)
++ @d.xip.xdvss.diodevss_2kv[capcur] i(v.xq.vkick) v(xdut.xshift.vneg) v(xdut.clk_gated) v(xdut.xgate.int_gate)
 .endc
 .end

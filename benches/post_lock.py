@@ -1,4 +1,5 @@
-"""Lock figures: start state, whether and where the search locked, the settled peak, current, ripple and drive."""
+"""Lock figures: start state, whether and where the search locked, the logic's clock gate, the settled peak,
+current, ripple and drive."""
 import os
 import measure
 
@@ -6,7 +7,7 @@ CYCLE = 62.5e-9
 # motional resistance of xtal_q30 on the bench board
 RM = 80.0
 NAMES = ["xi", "idd", "locked", "amp_low", "sample", "clk", "c0", "c1", "c2", "c3", "c4", "leg", "diode", "diode_cap",
-         "motional", "vneg"]
+         "motional", "vneg", "clk_gated", "gate_latch"]
 
 
 def level(values, vdd):
@@ -24,6 +25,7 @@ def main():
     # operating point
     figures["code_start"] = sum(measure.logic_level(nodes[f"c{bit}"][0], vdd) << bit for bit in range(5))
     figures["leg_on_start"] = measure.logic_level(nodes["leg"][0], vdd)
+    figures["gate_open_start"] = measure.logic_level(nodes["gate_latch"][0], vdd)
 
     # full drive over the last cycles before the leg switches off
     leg_off = measure.crossings(time, nodes["leg"], vdd / 2, "fall")
@@ -49,6 +51,13 @@ def main():
     figures["lock_us"] = lock_edges[0] * 1e6
     figures["code"] = sum(level(nodes[f"c{bit}"], vdd) << bit for bit in range(5))
     figures["amp_low"] = level(nodes["amp_low"], vdd)
+
+    # logic clock: every clk_out edge up to the lock, none after it
+    clock_rises = measure.crossings(time, nodes["clk"], vdd / 2, "rise")
+    gated_rises = measure.crossings(time, nodes["clk_gated"], vdd / 2, "rise")
+    figures["logic_edges_missed"] = (len([t for t in clock_rises if t < lock_edges[0]])
+                                     - len([t for t in gated_rises if t < lock_edges[0]]))
+    figures["logic_edges_locked"] = len([t for t in gated_rises if t > lock_edges[0]])
 
     # settled figures over the last cycles, at least 3 us after the lock, which is over
     # fifteen time constants of the negative rail (2.4 pF on its 65 kohm path to vss)

@@ -1,11 +1,11 @@
-# xo_search through the stock ORFS flow on ihp-sg13g2 (make flow, from the repository root)
+# xo_search and its clock gate through the stock ORFS flow on ihp-sg13g2 (make flow, from the repository root)
 
-export DESIGN_NAME = xo_search
+export DESIGN_NAME = xo_logic
 export PLATFORM    = ihp-sg13g2
 export WORK_HOME   = build/flow
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = rtl/xo_search.sv
+export VERILOG_FILES = rtl/xo_search.sv rtl/xo_logic.sv
 export SDC_FILE      = flow/constraint.sdc
 
 # Kit Liberty, slow and fast corners repaired together

@@ -1,9 +1,12 @@
-# xo_search on the squared 16 MHz crystal clock
-current_design xo_search
+# xo_logic on the squared 16 MHz crystal clock
+current_design xo_logic
 
 set clk_period 62.5
 set io_share 0.2
 
+# The clock reaches the flip-flops through the kit clock gate's CLK to GCLK
+# arc, so no generated clock is needed. The gate's enable is timed by the
+# setup and hold checks of its latch in the Liberty.
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]

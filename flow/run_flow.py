@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stock ORFS flow for xo_search, then slow and fast timing of the routed block."""
+"""Stock ORFS flow for xo_search behind its clock gate, then slow and fast timing and typical power of the routed block."""
 
 import math
 import os
@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = Path("build/flow")
-STAGE = Path("ihp-sg13g2/xo_search/base")
+STAGE = Path("ihp-sg13g2/xo_logic/base")
 RESULTS = WORK / "results" / STAGE
 LOGS = WORK / "logs" / STAGE
 REPORTS = WORK / "reports" / STAGE
@@ -19,11 +19,28 @@ REPORTS = WORK / "reports" / STAGE
 CONFIG = Path("flow/config.mk")
 SDC = Path("flow/constraint.sdc")
 STA_SCRIPT = Path("flow/sta.tcl")
+POWER_SCRIPT = Path("flow/power.tcl")
 
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
+TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+TYPICAL_VDD = 1.2
+
+# Power figures
+# logic_ua is the supply current of the routed xo_logic (flip-flops, logic,
+# clock tree, the clock gate and its inverter, wires from the SPEF) at the
+# typical corner with the 16 MHz clock of constraint.sdc running. Every input
+# toggles once in ten clock cycles and OpenSTA propagates that into the
+# block. That propagation does not see the wait counter counting, and the
+# figure is mostly clock power (the tree and the flip-flops' clock pins).
+# With every net at the input activity instead, it rises by about 13%.
+# logic_gated_ua is the same block once locked, with static inputs and the
+# clock stopped at the gate: leakage, the tree ahead of the gate and the gate.
+# Neither figure holds the analog blocks or the buffers of the SPICE top level.
+INPUT_ACTIVITY = 0.1
+POWER_MODES = ("running", "gated")
 
 FLOW_MINUTES = 15
 STA_MINUTES = 3
@@ -90,6 +107,42 @@ def parse_sta_report(text):
     return {"setup": setup, "hold": hold}
 
 
+def parse_power_report(text, mode):
+    """Total, leakage and clock-network power (W) of one power.tcl report."""
+    section = _section(text, mode, "end")
+    figures = {}
+    for name in ("total", "leakage", "clock"):
+        values = re.findall(rf"^{name}_w (\S+)$", section, re.M)
+        if len(values) != 1:
+            raise FlowError(f"expected one '{name}_w' line in the {mode} power report, found {len(values)}")
+        if not re.fullmatch(NUMBER, values[0]):
+            raise FlowError(f"{name}_w is not a number: {values[0]}")
+        value = float(values[0])
+        if not math.isfinite(value) or value < 0:
+            raise FlowError(f"{name}_w is not a power: {values[0]}")
+        figures[name] = value
+    if figures["total"] == 0:
+        raise FlowError(f"the {mode} power report gives no power")
+    if figures["leakage"] > figures["total"] or figures["clock"] > figures["total"]:
+        raise FlowError(f"the {mode} power report has a part above its total")
+    return figures
+
+
+def supply_ua(power_w, vdd):
+    if not vdd > 0:
+        raise FlowError(f"supply of {vdd} V")
+    return 1e6 * power_w / vdd
+
+
+def gated_below_running(power):
+    """Both currents (uA), after checking that the gate lowers the current."""
+    running = supply_ua(power["running"]["total"], TYPICAL_VDD)
+    gated = supply_ua(power["gated"]["total"], TYPICAL_VDD)
+    if not gated < running:
+        raise FlowError(f"gated current {gated:.4g} uA is not below the running {running:.4g} uA")
+    return running, gated
+
+
 def worst_over_corners(results):
     if not results:
         raise FlowError("no corner was timed")
@@ -143,7 +196,8 @@ def main():
     for tool in ("make", "yosys", "openroad"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not on the path")
-    for path in [flow_home / "Makefile", CONFIG, SDC, STA_SCRIPT] + [kit_lib / name for name in LIBERTY.values()]:
+    libraries = [kit_lib / name for name in list(LIBERTY.values()) + [TYPICAL_LIBERTY]]
+    for path in [flow_home / "Makefile", CONFIG, SDC, STA_SCRIPT, POWER_SCRIPT] + libraries:
         if not path.is_file():
             raise FlowError(f"missing {path}")
 
@@ -170,9 +224,21 @@ def main():
         timing[corner] = parse_sta_report(read(report))
     worst = worst_over_corners(timing)
 
+    # Typical power, one mode per session
+    power = {}
+    for mode in POWER_MODES:
+        report = WORK / f"power_{mode}.log"
+        mode_env = dict(env, FLOW_RESULTS=str(RESULTS), FLOW_LIB=str(kit_lib / TYPICAL_LIBERTY), FLOW_SDC=str(SDC),
+                        FLOW_POWER_MODE=mode, FLOW_INPUT_ACTIVITY=str(INPUT_ACTIVITY))
+        run(["openroad", "-no_init", "-exit", "-threads", "1", str(POWER_SCRIPT)], report, mode_env, STA_MINUTES)
+        power[mode] = parse_power_report(read(report), mode)
+    running, gated = gated_below_running(power)
+
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {worst['setup']:.4f}")
     print(f"hold_slack_ns = {worst['hold']:.4f}")
+    print(f"logic_ua = {running:.3f}")
+    print(f"logic_gated_ua = {gated:.4f}")
 
 
 if __name__ == "__main__":

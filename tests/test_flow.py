@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,10 +10,13 @@ sys.path.insert(0, str(ROOT / "flow"))
 
 from run_flow import (  # noqa: E402
     FlowError,
+    gated_below_running,
+    parse_power_report,
     parse_route_violations,
     parse_sta_report,
     read,
     run,
+    supply_ua,
     worst_over_corners,
 )
 
@@ -172,6 +177,143 @@ def test_worst_negative_wins():
 def test_worst_no_corner():
     with pytest.raises(FlowError):
         worst_over_corners({})
+
+
+# Power report excerpts
+
+def power_report(mode="running", total="1.2e-05", leakage="3.6e-08", clock="4.8e-06"):
+    return f"""\
+[INFO ORD-0030] Using 1 thread(s).
+== {mode}
+total_w {total}
+leakage_w {leakage}
+clock_w {clock}
+== end
+Group                  Internal  Switching    Leakage      Total
+"""
+
+
+def test_power_known_values():
+    assert parse_power_report(power_report(), "running") == {"total": 1.2e-05, "leakage": 3.6e-08, "clock": 4.8e-06}
+
+
+def test_power_current_known_answer():
+    # 12 uW at 1.2 V is 10 uA, and twice the power is caught
+    assert supply_ua(12e-6, 1.2) == pytest.approx(10.0)
+    assert supply_ua(24e-6, 1.2) != pytest.approx(10.0)
+
+
+def test_power_no_supply():
+    with pytest.raises(FlowError):
+        supply_ua(12e-6, 0.0)
+
+
+def test_power_wrong_mode():
+    with pytest.raises(FlowError):
+        parse_power_report(power_report(mode="gated"), "running")
+
+
+@pytest.mark.parametrize("value", ["INF", "nan", "-1e-06", "", "1.2uW", "1.2.3"])
+def test_power_garbled_total(value):
+    with pytest.raises(FlowError):
+        parse_power_report(power_report(total=value), "running")
+
+
+def test_power_zero_total():
+    with pytest.raises(FlowError):
+        parse_power_report(power_report(total="0.0", leakage="0.0", clock="0.0"), "running")
+
+
+def test_power_part_above_total():
+    with pytest.raises(FlowError):
+        parse_power_report(power_report(leakage="2e-05"), "running")
+
+
+@pytest.mark.parametrize("name", ["total_w", "leakage_w", "clock_w", "== end"])
+def test_power_missing_line(name):
+    text = "\n".join(line for line in power_report().splitlines() if not line.startswith(name))
+    with pytest.raises(FlowError):
+        parse_power_report(text, "running")
+
+
+def test_power_repeated_line():
+    text = power_report().replace("total_w 1.2e-05\n", "total_w 1.2e-05\ntotal_w 2.4e-05\n")
+    with pytest.raises(FlowError):
+        parse_power_report(text, "running")
+
+
+def test_power_gated_below_running():
+    power = {"running": {"total": 12e-6}, "gated": {"total": 1.2e-7}}
+    assert gated_below_running(power) == pytest.approx((10.0, 0.1))
+    with pytest.raises(FlowError):
+        gated_below_running({"running": {"total": 12e-6}, "gated": {"total": 12e-6}})
+
+
+# Clock gate of the routed block, in Icarus with the kit's cell models
+
+GATE_BENCH = """\
+`timescale 1ns/1ps
+module tb_gate;
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic [3:0] wait_sel = 4'd0;
+  logic cmp_out = 1'b1;
+  logic leg_en, locked, amp_low, det_rst, sample, strobe;
+  logic [4:0] code;
+  integer edges = 0;
+  integer failures = 0;
+
+  xo_logic dut (.*);
+
+  always #31.25 clk = ~clk;
+  always @(posedge dut.clk_gated) edges = edges + 1;
+
+  task automatic search(input integer run);
+    integer start;
+    #500 rst_n = 1'b1;
+    start = edges;
+    wait (locked);
+    // 2 cycles of reset release and 6 waits of 32 cycles
+    if (edges - start < 194) begin
+      $display("run %0d: %0d logic clock edges before the lock", run, edges - start);
+      failures = failures + 1;
+    end
+    start = edges;
+    #5000;
+    if (edges != start) begin
+      $display("run %0d: %0d logic clock edges once locked", run, edges - start);
+      failures = failures + 1;
+    end
+  endtask
+
+  initial begin
+    search(1);
+    rst_n = 1'b0;
+    #100;
+    if (locked) begin
+      $display("reset left locked high");
+      failures = failures + 1;
+    end
+    search(2);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_clock_gate_stops_and_restarts(tmp_path):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    bench = tmp_path / "tb_gate.sv"
+    bench.write_text(GATE_BENCH)
+    image = tmp_path / "tb_gate.vvp"
+    sources = [ROOT / "rtl/xo_search.sv", ROOT / "rtl/xo_logic.sv", bench,
+               kit / "sg13g2_stdcell.v", kit / "sg13g2_udp.v"]
+    subprocess.run(["iverilog", "-g2012", "-s", "tb_gate", "-o", str(image)] + [str(path) for path in sources],
+                   check=True, capture_output=True, timeout=120)
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0
+    assert "failures = 0" in done.stdout.splitlines(), done.stdout
 
 
 # Tool runs

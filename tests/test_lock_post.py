@@ -13,24 +13,29 @@ LOCK = RELEASE + 6 * WAIT
 STOP = LOCK + 4.5e-6
 STEP = 1e-9
 NAMES = ["xi", "idd", "locked", "amp_low", "sample", "clk", "c0", "c1", "c2", "c3", "c4", "leg", "diode", "diode_cap",
-         "motional", "vneg"]
+         "motional", "vneg", "clk_gated", "gate_latch"]
 
 
 def run_state(t, code=17, lock=LOCK, motional_locked=1e-3):
     waiting = t > RELEASE and (t - RELEASE) % WAIT > WAIT - 6 * PERIOD
     locked = t >= lock
+    clock = VDD if (t / PERIOD) % 1 < 0.5 else 0.0
+    # the gate closes in the low phase after the lock
+    gate_open = t < lock + PERIOD / 2
     values = {
         "xi": 0.1 + (0.3 if locked else 0.5) * math.sin(2 * math.pi * t / PERIOD),
         "idd": -150e-6 if locked else -400e-6,
         "locked": VDD if locked else 0.0,
         "amp_low": 0.0,
         "sample": 0.0 if waiting and not locked else VDD,
-        "clk": VDD if (t / PERIOD) % 1 < 0.5 else 0.0,
+        "clk": clock,
         "leg": VDD if t < RELEASE + WAIT else 0.0,
         "diode": 0.0,
         "diode_cap": 0.0,
         "motional": (motional_locked if locked else 2e-3) * math.sin(2 * math.pi * t / PERIOD),
         "vneg": -0.3,
+        "clk_gated": clock if gate_open else 0.0,
+        "gate_latch": VDD if gate_open else 0.0,
     }
     final = code if locked else 31
     values.update({f"c{bit}": VDD * (final >> bit & 1) for bit in range(5)})
@@ -63,6 +68,9 @@ def test_known_lock(tmp_path):
     assert figures["drive_locked_uw"] == pytest.approx(40, rel=0.01)
     assert figures["drive_full_uw"] == pytest.approx(160, rel=0.01)
     assert (figures["code_start"], figures["leg_on_start"]) == (31, 1)
+    assert figures["gate_open_start"] == 1
+    assert figures["logic_edges_missed"] == 0
+    assert figures["logic_edges_locked"] == 0
 
 
 def test_late_current_read_late(tmp_path):
@@ -94,6 +102,60 @@ def test_run_ending_too_soon_after_lock_fails(tmp_path):
 
 
 def test_missing_rail_column_fails(tmp_path):
-    write(tmp_path, names=NAMES[:-1])
+    write(tmp_path, names=[name for name in NAMES if name != "vneg"])
+    code, figures = post(tmp_path)
+    assert code != 0
+
+
+def test_missing_gated_clock_column_fails(tmp_path):
+    write(tmp_path, names=[name for name in NAMES if name != "clk_gated"])
+    code, figures = post(tmp_path)
+    assert code != 0
+
+
+def test_gate_left_open_after_lock(tmp_path):
+    def state(t):
+        values = run_state(t)
+        values["clk_gated"] = values["clk"]
+        return values
+    write(tmp_path, state)
+    code, figures = post(tmp_path)
+    assert code == 0
+    # 4.5 us after the lock is 72 clock periods
+    assert figures["logic_edges_locked"] == pytest.approx(72, abs=1)
+
+
+def test_logic_clock_at_half_rate(tmp_path):
+    def state(t):
+        values = run_state(t)
+        if (t / PERIOD) % 2 >= 1:
+            values["clk_gated"] = 0.0
+        return values
+    write(tmp_path, state)
+    code, figures = post(tmp_path)
+    assert code == 0
+    # half of the 392 edges up to the lock
+    assert figures["logic_edges_missed"] == pytest.approx(LOCK / PERIOD / 2, abs=1)
+
+
+def test_gate_closed_at_start(tmp_path):
+    def state(t):
+        values = run_state(t)
+        if t < PERIOD:
+            values["gate_latch"] = 0.0
+        return values
+    write(tmp_path, state)
+    code, figures = post(tmp_path)
+    assert code == 0
+    assert figures["gate_open_start"] == 0
+
+
+def test_gate_latch_undecided_at_start_fails(tmp_path):
+    def state(t):
+        values = run_state(t)
+        if t < PERIOD:
+            values["gate_latch"] = VDD / 2
+        return values
+    write(tmp_path, state)
     code, figures = post(tmp_path)
     assert code != 0

@@ -42,7 +42,7 @@ Specification rows (extracted core and DAC):
 | Worst setup / hold slack at the slow and fast corners, 5% derate (`flow.setup_slack_ns`, `flow.hold_slack_ns`) | at least 0 ns | 47.56 / 0.129 | | | met |
 | Model agreement and the search logic's bench around the model | | | | | not built (pending) |
 
-The supply current once locked holds everything but the search logic, whose clock still runs after the lock and whose current the co-simulation does not see; the clock gate that stops it is not built yet (pending, design review CR4). The flow rows come from `make -s flow` (601 cells with 47 flip-flops, 7,889 um2 of cells in a 130 by 130 um core); the flow reads timing at its own slow and fast corners.
+The supply current once locked holds the analog blocks, `ibias`, the rail's pump, the clock buffers and the kit clock gate, which stops the search logic's clock at the lock (design review CR4), so the logic adds only its leakage, which the co-simulation leaves out. The logic's own current comes from the flow on the routed netlist at the typical corner, here from one `signoff sim` run of the flow bench: 50.1 uA while the search runs at 16 MHz (`flow.logic_ua`) and 0.29 uA once locked, with the clock tree ahead of the gate (`flow.logic_gated_ua`). The flow rows come from `make -s flow` (601 cells with 47 flip-flops, 7,889 um2 of cells in a 130 by 130 um core); the flow reads timing at its own slow and fast corners.
 
 The project's own rows, from the same run:
 
