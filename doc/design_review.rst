@@ -182,25 +182,38 @@ This table keeps each finding with the run or test that covers it. A row of ``si
      - The locked supply current leaves out the logic, whose clock keeps
        running after the lock.
      - serious
-     - Open. The kit clock-gate cell and the logic's own current from its
-       routed netlist come with the logic's bench around the model.
-     - Pending (``clock_gate`` in ``signoff/pending``).
+     - A kit ``sg13g2_lgcp_1`` with an ``sg13g2_inv_1`` on ``locked`` gates
+       the logic's clock in the SPICE top level and in ``rtl/xo_logic.sv``,
+       which the flow routes. The pump keeps the ungated clock. The flow
+       reads the routed logic's current at 16 MHz at the typical corner.
+     - ``lock.gate_open_start``, ``lock.logic_edges_missed`` and
+       ``lock.logic_edges_locked`` (the gate passes every edge before the
+       lock and none after it), the Icarus test of the wrapper in
+       ``tests/test_flow.py`` (the clock stops at the lock and restarts after
+       a reset), and rows ``logic_current`` and ``logic_current_gated``
+       (``flow.logic_ua``, ``flow.logic_gated_ua``).
    * - CR5
      - At tt a 32-cycle wait locked code 19 where 64 and 128 cycles locked
        code 17.
      - moderate
      - At ss_cold the lock bench locked code 19 with ``wait_sel`` 1 and code
        20 with ``wait_sel`` 2, so the whole-circuit benches now wait 128
-       cycles. The model's settling error against the wait is not built yet.
-     - The two ss_cold runs in ``doc/crossings.rst``, and
-       ``lock.wait_cycles`` (row ``wait_length``, 128 cycles); the model is
-       pending.
+       cycles. The model prints the settling error of one trial from full
+       drive to the locked code against ``wait_sel`` with the full crystal,
+       and the least ``wait_sel`` that still locks the settled search's
+       code at each corner, which the datasheet gives.
+     - The two ss_cold runs in ``doc/crossings.rst``, ``lock.wait_cycles``
+       (row ``wait_length``, 128 cycles), and ``model.settle_pct_ws0`` to
+       ``model.settle_pct_ws15`` and ``model.least_wait_sel``; the model's
+       envelope and search have known-answer tests in
+       ``tests/test_model.py``.
    * - CR6
      - At full drive xi swings to about -0.5 V, so the xi pad's diode to vss
        could conduct into the substrate.
      - moderate
      - The lock bench prints the diode's forward current and the crystal's
-       drive level at full drive and once locked.
+       drive level at full drive and once locked, and the datasheet gives
+       them.
      - ``lock.diode_full_ua``, ``lock.diode_locked_ua``,
        ``lock.drive_full_uw``, ``lock.drive_locked_uw``.
    * - CR7
@@ -217,8 +230,9 @@ This table keeps each finding with the run or test that covers it. A row of ``si
      - The search locks at the failing code plus one, so code 0 is never
        locked.
      - minor
-     - None needed. The lowest locked code is 1.
-     - The datasheet, not written yet.
+     - None needed. The lowest locked code is 1, as the datasheet says.
+     - The logic bench's case below the lowest table peak, which must lock
+       code 1 (``logic.failures``, row ``logic_bench``).
    * - CR9
      - A sink current from ``ibias`` across rhigh gives a shift that follows
        rhigh's corner, 0.36 V at ss_cold and 0.16 V at ff_hot.
