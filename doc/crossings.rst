@@ -178,6 +178,19 @@ went up to 128 cycles (``wait_sel`` 2 in the lock bench). The clean-clone
 CI run at 128 cycles locked code 20 with 0.331 V at ss_cold, as the run
 above did.
 
+Model yield at 85 C
+-------------------
+
+The crossing ``ss_hot_low`` (slow devices, 1.08 V, 85 C, passives wcs) was
+added for the hot end of the model's yield table (``signoff sim
+doc/crossings/crossings.toml model --corner ss_hot_low``, 13 min 6 s on 3
+threads). At its nominal point the model locks code 21 with the full crystal
+and gives a trip of 0.310 V. Over its 30 fixed-seed samples the small-signal
+Rneg at full drive is 537 to 542 ohm, the locked code 19 to 23 (sigma 1.04),
+the locked peak 0.290 to 0.337 V, so every sample lies inside 0.25 to 0.40 V,
+and the trip 0.287 to 0.336 V (sigma 10.9 mV). Start-up to 90% takes 1.81 ms
+and the phase-noise estimate is -142.0 dBc/Hz at 1 kHz (model).
+
 Blocks left alone
 -----------------
 

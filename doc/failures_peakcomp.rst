@@ -167,3 +167,44 @@ on the detector follower's p-well diode, and the 29 others gave a sigma of
 that stopped before and stops in another one, so the deck keeps the last
 setting and the spread row, pending for its figure anyway, names the one
 sample in 30 that gives no value.
+
+Three attempts on the trip spread
+---------------------------------
+
+Each attempt resized ``xo_comp`` in a copy of the tree under /tmp, rebuilt
+its netlist and ran ``signoff sim signoff/nerite.toml trip --corner ss_cold``
+with its 30 fixed-seed samples (schematic detector and comparator, threshold
+0.314 V). All 30 samples ran in each attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change from the schematic
+     - Trip sigma
+     - Nominal trip at ss_cold
+   * - 1
+     - latch M3 to M6 at 2 um by 0.5 um (from 1 um by 0.13 um)
+     - 7.85 mV
+     - 0.319 V
+   * - 2
+     - as 1, and input pair M1, M2 at 8 um by 1 um in four fingers
+       (from 4 um by 0.5 um in two)
+     - 6.15 mV
+     - 0.305 V
+   * - 3
+     - as 2, and the latch at 4 um by 1 um in two fingers
+     - 5.16 mV
+     - 0.302 V
+
+The schematic gives 13.8 mV, so the latch's own offset was about as large as
+the input pair's. Attempt 3 meets the 6 mV row, but its larger input pair
+moves the trip down by about 19 mV at tt and ff_hot (0.296 and 0.295 V, one
+slow ramp each) and breaks two rows of the comparator bench: the trip error
+against rep + vref is 22.9 to 37.9 mV and the kickback on rep 21.4 to
+35.7 mV, both against 15 mV (``signoff sim signoff/nerite.toml comparator``
+on the same copy). The gate capacitance of the larger pair couples the
+latch's swing back onto det and rep. Attempt 2 was not run in the
+comparator bench. The schematic is unchanged and the row stays pending. A
+pair this large needs a preamplifier or switches that isolate it from the
+latch at the strobe, or the offset needs a trim, and neither has been tried.

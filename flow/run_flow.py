@@ -85,16 +85,20 @@ def _section(text, name, end):
     return match.group(1)
 
 
-def _worst_slack(section, kind):
-    values = re.findall(rf"^worst slack {kind} (\S+)$", section, re.M)
+def _one_number(section, label, where=""):
+    values = re.findall(rf"^{label} (\S+)$", section, re.M)
     if len(values) != 1:
-        raise FlowError(f"expected one 'worst slack {kind}' line, found {len(values)}")
+        raise FlowError(f"expected one '{label}' line{where}, found {len(values)}")
     if not re.fullmatch(NUMBER, values[0]):
-        raise FlowError(f"worst slack {kind} is not a number: {values[0]}")
+        raise FlowError(f"{label} is not a number: {values[0]}")
     value = float(values[0])
     if not math.isfinite(value):
-        raise FlowError(f"worst slack {kind} is not finite: {values[0]}")
+        raise FlowError(f"{label} is not finite: {values[0]}")
     return value
+
+
+def _worst_slack(section, kind):
+    return _one_number(section, f"worst slack {kind}")
 
 
 def parse_sta_report(text):
@@ -112,14 +116,9 @@ def parse_power_report(text, mode):
     section = _section(text, mode, "end")
     figures = {}
     for name in ("total", "leakage", "clock"):
-        values = re.findall(rf"^{name}_w (\S+)$", section, re.M)
-        if len(values) != 1:
-            raise FlowError(f"expected one '{name}_w' line in the {mode} power report, found {len(values)}")
-        if not re.fullmatch(NUMBER, values[0]):
-            raise FlowError(f"{name}_w is not a number: {values[0]}")
-        value = float(values[0])
-        if not math.isfinite(value) or value < 0:
-            raise FlowError(f"{name}_w is not a power: {values[0]}")
+        value = _one_number(section, f"{name}_w", f" in the {mode} power report")
+        if value < 0:
+            raise FlowError(f"{name}_w is not a power: {value}")
         figures[name] = value
     if figures["total"] == 0:
         raise FlowError(f"the {mode} power report gives no power")

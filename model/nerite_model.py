@@ -35,6 +35,7 @@ TRIP = {"cycles": 10, "measures": 54, "t_start": 2e-6, "amp_start": 0.23, "amp_s
 SAMPLE_TRIP = dict(TRIP, measures=24, amp_start=0.26, amp_stop=0.38)
 
 WAIT_SEL = 11
+# the logic counts once the squarer gives clean edges: twice its 10 mV hysteresis limit
 CLOCK_LEVEL = 0.02
 PEAK_WINDOW = (0.25, 0.40)
 OFFSET = 1e3
@@ -341,17 +342,22 @@ def model_figures(env, table=None):
             level = envelope.leeson_dbc(offset, at_carrier, motional, corner, env["kelvin"])
             handle.write(f"{offset:.6g},{level:.3f}\n")
 
-    # start-up and calibration envelope, full crystal
+    # start-up and calibration envelope, full crystal, replayed in small steps
+    wait = envelope.wait_cycles(WAIT_SEL) * envelope.PERIOD
+    clock = trace[0][0]
+    segments = [(clock, 32), (wait, 32)] + [(wait, code) for code, _ in run["trials"]]
+    segments.append((2 * wait, run["code"]))
     with open(env["folder"] / "envelope.csv", "w") as handle:
         handle.write("time_ms,peak_v,code\n")
-        step = 20e-6
         amplitude, elapsed = start, 0.0
-        while amplitude < CLOCK_LEVEL and elapsed < 0.1:
-            handle.write(f"{1e3 * elapsed:.6g},{amplitude:.6g},32\n")
-            amplitude = envelope.grow(amplitude, full, step)
-            elapsed += step
-        for time, peak, code in trace:
-            handle.write(f"{1e3 * time:.6g},{peak:.6g},{code}\n")
+        for duration, code in segments:
+            rneg = full if code == 32 else surface.at_code(code)
+            steps = 40
+            for _ in range(steps):
+                handle.write(f"{1e3 * elapsed:.6g},{amplitude:.6g},{code}\n")
+                amplitude = envelope.grow(amplitude, rneg, duration / steps)
+                elapsed += duration / steps
+        handle.write(f"{1e3 * elapsed:.6g},{amplitude:.6g},{run['code']}\n")
 
     if env["corner"] == "tt":
         transistor, drift = q30_peak(env, run["code"])

@@ -39,10 +39,19 @@ Specification rows (extracted core and DAC):
 | Bias settling after the supply ramp (`powerup.settle_us`) | at most 100 us | 9.9 | 15.8 | 9.9 | met |
 | Ringing with the motional arm removed (`powerup.ring_mv`) | at most 10 mV | 0.0 | 0.0 | 0.0 | met |
 | Search logic through the stock flow: routing violations (`flow.route_violations`) | 0 | 0 | | | met |
-| Worst setup / hold slack at the slow and fast corners, 5% derate (`flow.setup_slack_ns`, `flow.hold_slack_ns`) | at least 0 ns | 47.56 / 0.129 | | | met |
-| Model agreement and the search logic's bench around the model | | | | | not built (pending) |
+| Worst setup / hold slack at the slow and fast corners, 5% derate (`flow.setup_slack_ns`, `flow.hold_slack_ns`) | at least 0 ns | 47.42 / 0.092 ¹ | | | met |
+| Model against a transistor transient, settled peak at the locked code 17, Q = 30 crystal (`model.amp_error_pct`) | within 10% at tt | -1.9 ² | | | met |
+| Self-checking bench of the search logic around the model's table (`logic.failures`) | 0 | 0 ³ | | | met |
+| Outputs known after reset in Icarus (`logic.x_outputs`) | 0 | 0 ³ | | | met |
+| Phase noise at 1 kHz, full crystal, Leeson estimate from `.noise` of the core (`model.pn_1k_dbc`) | at most -135 dBc/Hz (stretch) | -141.9 ² | -141.4 ² | -141.8 ² | met |
+| 90% of the full-drive amplitude after power-up, full crystal (`model.t90_ms`) | at most 3 ms (stretch) | 1.54 ² | 1.69 ² | 1.51 ² | met |
+| Power-up to locked, full crystal, `wait_sel` 11 (`model.cal_ms`) | (stretch) | 25.4 ² | 25.3 ² | 25.4 ² | |
+| Locked code with the full crystal (`model.locked_code`), sigma over 30 mismatch samples | (stretch) | 17 ² | 20; codes 18 to 24, sigma 1.31 ² | 15 ² | |
+| Share of those samples with the locked peak in 0.25 to 0.40 V (`model.peak_ok`) | (stretch) | | 30 of 30 (0.296 to 0.365 V) ² | | |
 
-The supply current once locked holds the analog blocks, `ibias`, the rail's pump, the clock buffers and the kit clock gate, which stops the search logic's clock at the lock (design review CR4), so the logic adds only its leakage, which the co-simulation leaves out. The logic's own current comes from the flow on the routed netlist at the typical corner, here from one `signoff sim` run of the flow bench: 50.1 uA while the search runs at 16 MHz (`flow.logic_ua`) and 0.29 uA once locked, with the clock tree ahead of the gate (`flow.logic_gated_ua`). The flow rows come from `make -s flow` (601 cells with 47 flip-flops, 7,889 um2 of cells in a 130 by 130 um core); the flow reads timing at its own slow and fast corners.
+¹ From `signoff sim signoff/nerite.toml flow` after the clock gate went in (schematic logic through the stock flow). ² Model, from `signoff sim signoff/nerite.toml model` (block runs of the extracted core and DAC and the other blocks' schematics at each corner and sample, then the envelope model with the full crystal; the comparison with the transistors is a 20 us transient of the same blocks with the Q = 30 crystal at code 17, whose settled peak is 0.330 V against the model's 0.323 V). ³ From `signoff sim signoff/nerite.toml logic`, which runs the model's block runs at tt for its table.
+
+The supply current once locked holds the analog blocks, `ibias`, the rail's pump, the clock buffers and the kit clock gate, which stops the search logic's clock at the lock (design review CR4), so the logic adds only its leakage, which the co-simulation leaves out. The logic's own current comes from the flow on the routed netlist at the typical corner, here from one `signoff sim` run of the flow bench: 50.1 uA while the search runs at 16 MHz (`flow.logic_ua`) and 0.29 uA once locked, with the clock tree ahead of the gate (`flow.logic_gated_ua`). The flow rows come from `make -s flow`, which routes `xo_logic`, the search logic behind its clock gate (588 cells with 47 flip-flops, 7,923 um2 of cells in a 130 by 130 um core); the flow reads timing at its own slow and fast corners.
 
 The project's own rows, from the same run:
 
@@ -105,7 +114,7 @@ C1 and C2 take most of the core: seven 63 um cap_cmim units on a shared Metal5 p
 
 ![xo_dac layout](doc/plots/xo_dac_layout.png)
 
-Rows not yet met, and parts not yet built, are listed in `signoff/pending` with their reasons. The design review and the run that covers each of its findings are in `doc/design_review.rst`, and the runs at the crossings of the corners (fast and hot at 1.08 V, passives against transistors) in `doc/crossings.rst`. Design failures met on the way are kept in `doc/failures_*.rst`.
+The datasheet for integrators is `doc/datasheet.md`. Rows not yet met are listed in `signoff/pending` with their reasons. The design review and the run that covers each of its findings are in `doc/design_review.rst`, and the runs at the crossings of the corners (fast and hot at 1.08 V, passives against transistors) in `doc/crossings.rst`. Design failures met on the way are kept in `doc/failures_*.rst`.
 
 ## Sign-off
 
@@ -142,10 +151,11 @@ Tests:
 |---|---|
 | `xschem/` | leaf cells, drawn in xschem; only the DAC's regular array is typed out, by `xo_dac.py` beside it |
 | `spice/` | top level `nerite_clock` and the bench board (pads, bond wires, crystals), hand-written |
-| `rtl/` | search logic `xo_search` |
+| `rtl/` | search logic `xo_search` and `xo_logic`, which puts it behind the kit clock gate for the flow |
+| `model/` | model of errors and noise: block-run decks, the envelope and the search, run by the `model` bench |
 | `layout/` | Magic scripts of the core and the DAC, the rhigh implant step, the finger merge of the extracted netlists and our own check of LU.b and the wide-line spacing |
 | `sizing/` | gm/ID sweeps of the kit (`make gmid`) and the sizing scripts of each block |
 | `benches/` | ngspice decks, their measurement scripts and the co-simulation shell of the logic |
 | `signoff/` | sign-off configurations, the locked specification rows and the pending list |
 | `tests/` | tests of the measurements, the scripts, the logic and the benches |
-| `doc/` | design review, crossing runs, design failure notes and plots |
+| `doc/` | datasheet, design review, crossing runs, design failure notes and plots |
