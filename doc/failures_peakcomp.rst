@@ -208,3 +208,12 @@ latch's swing back onto det and rep. Attempt 2 was not run in the
 comparator bench. The schematic is unchanged and the row stays pending. A
 pair this large needs a preamplifier or switches that isolate it from the
 latch at the strobe, or the offset needs a trim, and neither has been tried.
+
+The trip bench now runs its three corners only. The spread row takes the
+trip of the model's own block run in each of its 30 samples, the same slow
+ramp with repeated strobes in 5 mV frames, because the model runs those
+samples anyway and the trip bench's 30 samples took about 40 CPU-minutes of
+CI. The model's run gave a sigma of 15.9 mV and a mean of 0.317 V over all
+30 samples at ss_cold (``signoff sim signoff/nerite.toml model``); the sample
+that read a 1 and then a 0 once more near its trip is read in the middle of
+those frames.

@@ -242,9 +242,10 @@ def q30_peak(env, code):
 
 # Model
 
-def fit(env, sample, table=False):
-    levels = ({code: SAMPLE_LEVELS for code in SAMPLE_CODES} if sample else NOMINAL_LEVELS)
-    holds = SAMPLE_HOLDS if sample else None
+def fit(env, light):
+    """Block runs and the fitted model; `light` takes the short runs of a mismatch sample."""
+    levels = {code: SAMPLE_LEVELS for code in SAMPLE_CODES} if light else NOMINAL_LEVELS
+    holds = SAMPLE_HOLDS if light else None
     points = {}
     currents = None
     for code in levels:
@@ -254,15 +255,14 @@ def fit(env, sample, table=False):
         points[code] = (small, found)
     curves = {currents[code]: curve_from(*points[code]) for code in levels}
     surface = envelope.Surface(curves, currents[:32])
-    full_small, full_points, _ = rneg_curve(env, "rneg_full", 31, 1,
-                                            [] if sample or table else FULL_LEVELS)
-    if sample or table:
+    full_small, full_points, _ = rneg_curve(env, "rneg_full", 31, 1, [] if light else FULL_LEVELS)
+    if light:
         # no large-signal run at full drive: its curve follows the leg-off ones in current,
         # which only sets where the first trial starts
         full = surface.at_current(currents[32])
     else:
         full = curve_from(full_small, full_points)
-    trip, comparator, frames = trip_run(env, SAMPLE_TRIP if sample else TRIP)
+    trip, comparator, frames = trip_run(env, SAMPLE_TRIP if light else TRIP)
     return {"currents": currents, "surface": surface, "full": full, "full_small": full_small,
             "points": points, "full_points": full_points, "trip": trip,
             "comparator": comparator, "frames": frames}
@@ -278,7 +278,8 @@ def start_amplitude(fitted, kelvin):
 
 def model_figures(env, table=None):
     sample = env["sample"]
-    fitted = fit(env, sample, bool(table))
+    # the logic bench's table takes the short runs too: it checks the logic, not the model
+    fitted = fit(env, sample or bool(table))
     surface, full, trip = fitted["surface"], fitted["full"], fitted["trip"]
     peaks = [envelope.settled(surface.at_code(code)) for code in range(32)]
     full_peak = envelope.settled(full)

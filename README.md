@@ -86,7 +86,7 @@ The project's own rows, from the same run:
 | Kickback on rep (`comparator.kick_mv`) | at most 15 mV | 9.5 | 7.1 | 12.2 | met |
 | Amplitude at which detector and comparator trip (`comparator.amp_trip_v`) | 0.299 to 0.331 V | 0.313 | 0.319 | 0.311 | met |
 | Trip amplitude on one slow ramp (`trip.amp_trip_v`) | 0.299 to 0.331 V | 0.315 | 0.318 | 0.314 | met |
-| Sigma of that trip over mismatch samples, ss_cold (29 of 30 ran) | at most 6 mV (18 mV at 3 sigma) | | 13.8 | | missed (pending) |
+| Sigma of the trip over 30 mismatch samples, ss_cold, from the model's trip block run in each sample (`model.trip_v`) | at most 6 mV (18 mV at 3 sigma) | | 15.9 ² | | missed (pending) |
 | Lock run wall time, one ngspice thread, eleven runs side by side (`lock.run_s`) | | 538 s | 529 s | 555 s | |
 
 The drive level and the xi pad diode's forward current (design review CR6) come from the same lock runs. The crystal's motional resistance takes 93, 91 and 74 uW at full drive and 14.5, 17.5 and 13.7 uW once locked (tt, ss_cold, ff_hot). The pad diode to vss conducts 4.2 uA at its peak at full drive at tt and 9.9 uA at ff_hot, where xi swings furthest below vss, nothing measurable at ss_cold, and at most 0.005 uA once locked.

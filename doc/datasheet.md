@@ -257,7 +257,7 @@ These rows are the project's own. They hold the budgets that the specification r
 | Kickback on rep (`comparator.kick_mv`) | at most 15 mV | 9.5 | 7.1 | 12.2 | schematic | CI | met |
 | Trip amplitude of detector and comparator (`comparator.amp_trip_v`) | 0.299 to 0.331 V | 0.313 | 0.319 | 0.311 | schematic | CI | met |
 | Trip amplitude on one slow ramp (`trip.amp_trip_v`) | 0.299 to 0.331 V | 0.315 | 0.318 | 0.314 | schematic | CI | met |
-| Sigma of that trip, 29 of 30 mismatch samples | at most 6 mV | | 13.8 | | schematic | CI | **not met** |
+| Sigma of the trip over 30 mismatch samples, from the model's trip block run in each (`model.trip_v`) | at most 6 mV | | 15.9 | | schematic blocks, model run | model | **not met** |
 
 The CI run met the hysteresis goal, and its recorded results do not give the ratio itself.
 
@@ -277,6 +277,6 @@ The model's yield over its mismatch samples at both ends of the temperature rang
 Two rows are not met:
 
 - The detector's crest error is at most 16.2 mV (ff_hot) over 0.25 to 0.40 V against 6 mV, and up to 23.1 mV at the crossings (schematic, CI run and crossing runs). The follower's gate-source voltage at the crest grows by nUT for every e-fold of amplitude, and no fixed current ratio cancels that at every temperature. Three attempts are recorded in Design failures of xo_peak and xo_comp, section Three attempts on the detector rows. Meeting the row needs a replica current that grows with the amplitude, which has not been tried. The trip amplitude, which is what the search uses, still lies inside its 0.299 to 0.331 V window at every corner.
-- The sigma of the trip amplitude over mismatch at ss_cold is 13.8 mV (3 sigma 41 mV) against 6 mV, with a mean of 0.317 V over 29 of 30 samples (schematic, CI run). The comparator alone accounts for 7.6 mV, about twice the 3.9 mV its input pair was sized for. Three resized comparators gave 7.85, 6.15 and 5.16 mV, and the last, which meets the row, breaks the comparator's trip error and kickback rows, so the schematic is unchanged (Design failures of xo_peak and xo_comp, section Three attempts on the trip spread). One sample in 30 stops with "timestep too small" on the p-well diode of a follower, a different one with each step setting tried (Design failures of xo_peak and xo_comp, sections Trip spread over mismatch and Trip samples stopping on the p-well diode). The 8 lock samples at ss_cold all lock inside the peak window.
+- The sigma of the trip amplitude over mismatch at ss_cold is 15.9 mV against 6 mV, with a mean of 0.317 V over 30 samples, from the trip block run that the model makes in each sample with 5 mV frames (schematic detector and comparator, model run). The trip bench's own 1 mV ramp gave 13.8 mV over 29 of 30 samples in the CI run. The comparator alone accounts for 7.6 mV, about twice the 3.9 mV its input pair was sized for. Three resized comparators gave 7.85, 6.15 and 5.16 mV, and the last, which meets the row, breaks the comparator's trip error and kickback rows, so the schematic is unchanged (Design failures of xo_peak and xo_comp, section Three attempts on the trip spread). The trip bench itself stopped in one sample of 30 with "timestep too small" on the p-well diode of a follower, a different one with each step setting tried, and now runs its three corners only (Design failures of xo_peak and xo_comp, sections Trip spread over mismatch and Trip samples stopping on the p-well diode). The 8 lock samples at ss_cold all lock inside the peak window.
 
 Every part of the specification is built. The model, the logic's bench around it and the clock gate came last, and four planted faults (two in circuits, one of which moves a model figure, one in the DAC layout and one in the logic) are each caught by the sign-off.
