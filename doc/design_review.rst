@@ -275,12 +275,14 @@ This table keeps each finding with the run or test that covers it. A row of ``si
 CI time
 -------
 
-The tally below comes from the clean-clone ``.ci/run`` of 2026-12-25 with
-the lock bench at 128-cycle waits, which took 31 min 32 s on 8 cores. Each
-run's seconds are the wall time of its run folder, with up to eight runs side
-by side, which makes each run slower than it is alone. The whole-circuit
-benches simulate the extracted core and DAC with their fingers merged; with
-every finger as Magic extracts it, an ampcode run took over twice as long.
+The tally below comes from the clean-clone ``.ci/run`` of 2026-12-25 that
+landed the model, the logic bench and the clock gate, which took 38 min 21 s
+on 8 cores. ``signoff run signoff/nerite.toml`` took 1,968 s for its rows and
+247 s for its three planted faults, and ``make test`` (341 tests, 575 s) ran
+beside it. Each run's seconds are the wall time of its run folder, with up to
+eight runs side by side and the tests beside them, which makes each run slower
+than it is alone. The whole-circuit benches simulate the extracted core and
+DAC with their fingers merged.
 
 .. list-table::
    :header-rows: 1
@@ -291,44 +293,58 @@ every finger as Magic extracts it, an ampcode run took over twice as long.
      - CPU-minutes
    * - lock, 3 corners and 8 mismatch samples at ss_cold
      - 11
-     - 522 to 556
-     - 98.3
-   * - trip, 3 corners and 30 mismatch samples at ss_cold
+     - 631 to 767
+     - 123.4
+   * - model, 3 corners and 30 mismatch samples at ss_cold
      - 33
-     - 68 to 88
-     - 46.2
+     - 285 to 513 at the corners, 67 to 157 a sample
+     - 68.1
    * - ampcode, codes 16 and 31 at 3 corners
      - 6
-     - 176 to 186
-     - 18.0
+     - 220 to 234
+     - 22.7
    * - powerup, 3 corners with and without the clock
      - 6
-     - 22 to 163
-     - 8.8
+     - 28 to 196
+     - 10.4
    * - comparator
      - 3
-     - 108 to 110
-     - 5.4
+     - 114 to 117
+     - 5.8
+   * - trip, 3 corners
+     - 3
+     - 87 to 90
+     - 4.4
+   * - logic (the model's short block runs at tt, then Icarus)
+     - 1
+     - 190
+     - 3.2
    * - flow (stock OpenROAD flow)
      - 1
-     - 164
-     - 2.7
+     - 172
+     - 2.9
    * - dac, 3 corners and 30 samples
      - 33
      - 3 to 4
-     - 1.9
+     - 2.1
    * - detector, squarer, squarer_hyst, dead, shift
      - 18
-     - 12 to 28
-     - 4.9
+     - 12 to 31
+     - 5.5
    * - rneg, 3 corners at two temperatures and 30 samples
      - 36
      - under 1
-     - 0.4
+     - 0.5
 
-That is 187 CPU-minutes of benches in ``signoff run signoff/nerite.toml``
-(1,478 s of wall time), plus the planted fault (29 s), the two drawn blocks'
-configurations (under 1 min), the build and ``make test`` (302 s). The 64-cycle
-waits of the first run of the day gave 132 CPU-minutes and 23 min 47 s. The
-model bench and the logic bench come next and have about 13 minutes left
-below the 45-minute bound, so the lock runs stay at 8 mismatch samples.
+That is 249 CPU-minutes of benches. The clock gate made each lock run about a
+fifth longer than the 522 to 556 s of the landing before. The first run of
+this landing took 54 min 44 s: its trip bench still ran 30 samples of its own
+(about 40 CPU-minutes), the logic bench's table took the model's longer corner
+runs, its model fault ran at tt with the transistor comparison, and the tests
+ran after the sign-off (452 s). The spread row now reads the model's samples,
+the table and the fault take the shorter runs, and the tests run beside the
+sign-off. The lock mismatch samples still start only once the model's samples
+have been queued, so the lock bench sets the length of the run; the model
+samples take 67 to 157 s each on a loaded machine, over the minute the plan
+gave them, and a retry on the p-well diode adds about 30 s to one sample in
+ten.

@@ -23,7 +23,7 @@ Mn keeps its drain voltage at the current peak because xo sits above xi by the d
 
 ## Results
 
-Every figure below comes from ngspice with the Q = 30 bench crystal where a transient needs one. The core and the DAC are drawn: the whole-circuit and block benches simulate their netlists as Magic extracts them from the layout (capacitance only, with the fingers of each transistor merged into one device by `layout/merge_fingers.py`), and every other block as its schematic. signoff labels such a run "schematic" because not every block is drawn. The corners are tt (1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C, passives wcs) and ff_hot (fast, 1.32 V, 85 C, passives bcs). Unless marked, figures come from the whole `signoff run signoff/nerite.toml` of `.ci/run` on a clean clone on 2026-12-25, which took 31 min 32 s on 8 cores and ended `SIGNOFF OPEN` with 43 of 48 items met; the lock bench waits 128 cycles a step (`wait_sel` 2).
+Every figure below comes from ngspice with the Q = 30 bench crystal where a transient needs one. The core and the DAC are drawn: the whole-circuit and block benches simulate their netlists as Magic extracts them from the layout (capacitance only, with the fingers of each transistor merged into one device by `layout/merge_fingers.py`), and every other block as its schematic. signoff labels such a run "schematic" because not every block is drawn. The corners are tt (1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C, passives wcs) and ff_hot (fast, 1.32 V, 85 C, passives bcs). Figures come from the whole `signoff run signoff/nerite.toml` of `.ci/run` on a clean clone on 2026-12-25, which took 38 min 21 s on 8 cores and ended `SIGNOFF OPEN` with 47 of 49 rows met, the two misses on the pending list, and its three planted faults caught; the lock bench waits 128 cycles a step (`wait_sel` 2). Model figures come from the model bench of that run: block runs of the extracted core and DAC and the other blocks' schematics at each corner and mismatch sample, then the envelope model with the full crystal.
 
 Specification rows (extracted core and DAC):
 
@@ -34,24 +34,24 @@ Specification rows (extracted core and DAC):
 | Whole circuit locks (`lock.locked`) | 1 | 1 | 1 | 1 | met |
 | Settled peak at xi once locked (`lock.peak_v`) | 0.25 to 0.40 V | 0.317 | 0.331 | 0.323 | met |
 | Locked code (`lock.code`) | | 16 | 20 | 15 | |
-| Supply current once locked, `ibias` and the rail's pump included (`lock.idd_ua`) | at most 250 uA at tt | 157.4 | 161.0 | 168.8 | met |
+| Supply current once locked, `ibias`, the rail's pump and the clock gate included (`lock.idd_ua`) | at most 250 uA at tt | 157.8 | 161.2 | 169.3 | met |
 | Squarer duty cycle, 0.25 / 0.40 V at xi (`squarer.duty_pct`) | 45 to 55% | 50.7 / 50.6 | 51.5 / 51.2 | 49.5 / 49.5 | met |
 | Bias settling after the supply ramp (`powerup.settle_us`) | at most 100 us | 9.9 | 15.8 | 9.9 | met |
 | Ringing with the motional arm removed (`powerup.ring_mv`) | at most 10 mV | 0.0 | 0.0 | 0.0 | met |
 | Search logic through the stock flow: routing violations (`flow.route_violations`) | 0 | 0 | | | met |
-| Worst setup / hold slack at the slow and fast corners, 5% derate (`flow.setup_slack_ns`, `flow.hold_slack_ns`) | at least 0 ns | 47.42 / 0.092 ¹ | | | met |
-| Model against a transistor transient, settled peak at the locked code 17, Q = 30 crystal (`model.amp_error_pct`) | within 10% at tt | -1.9 ² | | | met |
-| Self-checking bench of the search logic around the model's table (`logic.failures`) | 0 | 0 ³ | | | met |
-| Outputs known after reset in Icarus (`logic.x_outputs`) | 0 | 0 ³ | | | met |
-| Phase noise at 1 kHz, full crystal, Leeson estimate from `.noise` of the core (`model.pn_1k_dbc`) | at most -135 dBc/Hz (stretch) | -141.9 ² | -141.4 ² | -141.8 ² | met |
-| 90% of the full-drive amplitude after power-up, full crystal (`model.t90_ms`) | at most 3 ms (stretch) | 1.54 ² | 1.69 ² | 1.51 ² | met |
-| Power-up to locked, full crystal, `wait_sel` 11 (`model.cal_ms`) | (stretch) | 25.4 ² | 25.3 ² | 25.4 ² | |
-| Locked code with the full crystal (`model.locked_code`), sigma over 30 mismatch samples | (stretch) | 17 ² | 20; codes 18 to 24, sigma 1.31 ² | 15 ² | |
-| Share of those samples with the locked peak in 0.25 to 0.40 V (`model.peak_ok`) | (stretch) | | 30 of 30 (0.296 to 0.365 V) ² | | |
+| Worst setup / hold slack at the slow and fast corners, 5% derate (`flow.setup_slack_ns`, `flow.hold_slack_ns`) | at least 0 ns | 47.42 / 0.092 | | | met |
+| Model against a transistor transient, settled peak at the locked code 17, Q = 30 crystal (`model.amp_error_pct`) | within 10% at tt | -1.9 (model) | | | met |
+| Self-checking bench of the search logic around the model's table (`logic.failures`) | 0 | 0 | | | met |
+| Outputs known after reset in Icarus (`logic.x_outputs`) | 0 | 0 | | | met |
+| Phase noise at 1 kHz, full crystal, Leeson estimate from `.noise` of the core (`model.pn_1k_dbc`) | at most -135 dBc/Hz (stretch) | -141.9 | -141.4 | -141.8 | met |
+| 90% of the full-drive amplitude after power-up, full crystal (`model.t90_ms`) | at most 3 ms (stretch) | 1.54 | 1.69 | 1.51 | met |
+| Power-up to locked, full crystal, `wait_sel` 11 (`model.cal_ms`) | (stretch) | 25.4 | 25.3 | 25.4 | |
+| Locked code with the full crystal (`model.locked_code`), sigma over 30 mismatch samples | (stretch) | 17 | 20; codes 18 to 24, sigma 1.31 | 15 | |
+| Share of those samples with the locked peak in 0.25 to 0.40 V (`model.peak_ok`) | (stretch) | | 30 of 30 (0.296 to 0.365 V) | | |
 
-¹ From `signoff sim signoff/nerite.toml flow` after the clock gate went in (schematic logic through the stock flow). ² Model, from `signoff sim signoff/nerite.toml model` (block runs of the extracted core and DAC and the other blocks' schematics at each corner and sample, then the envelope model with the full crystal; the comparison with the transistors is a 20 us transient of the same blocks with the Q = 30 crystal at code 17, whose settled peak is 0.330 V against the model's 0.323 V). ³ From `signoff sim signoff/nerite.toml logic`, which runs the model's block runs at tt for its table.
+The model's comparison with the transistors is a 20 us transient of the same blocks with the Q = 30 crystal at the model's locked code 17, whose settled peak is 0.330 V against the model's 0.323 V. The logic bench runs the model's short block runs at tt for its table and checks 114 cases in Icarus. `doc/datasheet.md` gives the model's settling error against `wait_sel` and its yield at both ends of the temperature range.
 
-The supply current once locked holds the analog blocks, `ibias`, the rail's pump, the clock buffers and the kit clock gate, which stops the search logic's clock at the lock (design review CR4), so the logic adds only its leakage, which the co-simulation leaves out. The logic's own current comes from the flow on the routed netlist at the typical corner, here from one `signoff sim` run of the flow bench: 50.1 uA while the search runs at 16 MHz (`flow.logic_ua`) and 0.29 uA once locked, with the clock tree ahead of the gate (`flow.logic_gated_ua`). The flow rows come from `make -s flow`, which routes `xo_logic`, the search logic behind its clock gate (588 cells with 47 flip-flops, 7,923 um2 of cells in a 130 by 130 um core); the flow reads timing at its own slow and fast corners.
+The supply current once locked holds the analog blocks, `ibias`, the rail's pump, the clock buffers and the kit clock gate, which stops the search logic's clock at the lock (design review CR4), so the logic adds only its leakage, which the co-simulation leaves out. The logic's own current comes from the flow on the routed netlist at the typical corner, 50.1 uA while the search runs at 16 MHz (`flow.logic_ua`) and 0.29 uA once locked, with the clock tree ahead of the gate (`flow.logic_gated_ua`). The flow rows come from `make -s flow`, which routes `xo_logic`, the search logic behind its clock gate (588 cells with 47 flip-flops, 7,923 um2 of cells in a 130 by 130 um core); the flow reads timing at its own slow and fast corners.
 
 The project's own rows, from the same run:
 
@@ -67,10 +67,10 @@ The project's own rows, from the same run:
 | Rail at 80% of its level after the supply ramp, clock running (`powerup.rail_us`) | at most 100 us | 10.0 | 10.9 | 8.3 | met |
 | Rail at the end of that run (`powerup.vneg_v`, clock running) | -0.5 to -0.2 V | -0.328 | -0.366 | -0.270 | met |
 | Rail once locked, last 16 cycles (`lock.vneg_v`) | -0.5 to -0.2 V | -0.327 | -0.365 | -0.269 | met |
-| Supply current over the last 16 cycles (`lock.idd_late_ua`) | at most 250 uA at tt | 157.2 | | | met |
+| Supply current over the last 16 cycles (`lock.idd_late_ua`) | at most 250 uA at tt | 157.5 | | | met |
 | Every sample of 8 mismatch samples locks, ss_cold (`lock.locked`) | 1 | | 1 | | met |
 | Settled peak of those 8 samples (`lock.peak_v`), codes 18 to 22 | 0.25 to 0.40 V | | 0.310 to 0.354 | | met |
-| Envelope ripple once locked (`lock.ripple_mv`) | at most 5 mV | 0.21 | 0.26 | 0.15 | met |
+| Envelope ripple once locked (`lock.ripple_mv`) | at most 5 mV | 0.22 | 0.24 | 0.14 | met |
 | Wait length, `wait_sel` = 2 (`lock.wait_cycles`) | 128 cycles | 128 | | | met |
 | Dead crystal: never locked, code 31 and leg on after the reset release (`dead.locked`, `dead.code`, `dead.leg_on`) | 0, 31, 1 | 0, 31, 1 | 0, 31, 1 | 0, 31, 1 | met |
 | DAC least step between codes (`dac.min_step_lsb`) | at least 0.5 LSB | 1.000 | 0.999 | 1.000 | met |
@@ -86,8 +86,8 @@ The project's own rows, from the same run:
 | Kickback on rep (`comparator.kick_mv`) | at most 15 mV | 9.5 | 7.1 | 12.2 | met |
 | Amplitude at which detector and comparator trip (`comparator.amp_trip_v`) | 0.299 to 0.331 V | 0.313 | 0.319 | 0.311 | met |
 | Trip amplitude on one slow ramp (`trip.amp_trip_v`) | 0.299 to 0.331 V | 0.315 | 0.318 | 0.314 | met |
-| Sigma of the trip over 30 mismatch samples, ss_cold, from the model's trip block run in each sample (`model.trip_v`) | at most 6 mV (18 mV at 3 sigma) | | 15.9 ² | | missed (pending) |
-| Lock run wall time, one ngspice thread, eleven runs side by side (`lock.run_s`) | | 538 s | 529 s | 555 s | |
+| Sigma of the trip over 30 mismatch samples, ss_cold, from the model's trip block run in each sample (`model.trip_v`) | at most 6 mV (18 mV at 3 sigma) | | 15.9 (model) | | missed (pending) |
+| Lock run wall time, one ngspice thread, eight runs and the tests side by side (`lock.run_s`) | | 760 s | 752 s | 765 s | |
 
 The drive level and the xi pad diode's forward current (design review CR6) come from the same lock runs. The crystal's motional resistance takes 93, 91 and 74 uW at full drive and 14.5, 17.5 and 13.7 uW once locked (tt, ss_cold, ff_hot). The pad diode to vss conducts 4.2 uA at its peak at full drive at tt and 9.9 uA at ff_hot, where xi swings furthest below vss, nothing measurable at ss_cold, and at most 0.005 uA once locked.
 

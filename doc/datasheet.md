@@ -75,7 +75,7 @@ Once the search has finished, `locked` rises and the code holds. The strobe and 
 |---|---|---|---|
 | locked code | 16 | 20 | 15 |
 | settled peak at `xi` | 0.317 V | 0.331 V | 0.323 V |
-| envelope ripple once locked | 0.21 mV | 0.26 mV | 0.15 mV |
+| envelope ripple once locked | 0.22 mV | 0.24 mV | 0.14 mV |
 
 At the three crossings run outside CI (slow devices with bcs passives, fast devices with wcs passives, and fast devices at 1.08 V and 85 C) the lock bench locked codes 15, 19 and 15 with peaks of 0.341, 0.314 and 0.328 V (extracted, crossings run). Those runs used a threshold of 0.319 V and 64-cycle steps, which the CI run has since replaced with 0.314 V and 128 cycles.
 
@@ -141,16 +141,16 @@ The crystal must be rated for the full-drive level, which it sees during the fir
 
 ## Supply current
 
-Once locked the IP draws 157.4 uA at tt, 161.0 uA at ss_cold and 168.8 uA at ff_hot, over the 16 cycles after the lock (extracted, CI run). Over the last 16 cycles of the tt run, long after the negative rail has settled, it draws 157.2 uA. The specification's limit is 250 uA at tt.
+Once locked the IP draws 157.8 uA at tt, 161.2 uA at ss_cold and 169.3 uA at ff_hot, over the 16 cycles after the lock (extracted, CI run). Over the last 16 cycles of the tt run, long after the negative rail has settled, it draws 157.5 uA. The specification's limit is 250 uA at tt.
 
-The figure includes the core at the locked code with the DAC floor, the 10 uA into `ibias`, the squarer with its standard-cell load, the detector and its replica and bias, the idle comparator, the negative rail's pump with the level-shift sink and its reference (15.1 uA at tt on the shift bench alone, schematic), and the clock buffer and the standard cells between the logic and the analog blocks. Since then a kit clock gate (`sg13g2_lgcp_1`, enabled by `locked` through an `sg13g2_inv_1`) stops the logic's clock at the lock, while the negative rail's pump keeps the ungated clock (the design review, finding CR4). With the gate the tt lock run locks code 16 at 0.317 V and draws 157.8 uA over the 16 cycles after the lock and 157.5 uA over the last 16 (extracted, lock with the gate), and it shows the gate passing every clock edge before the lock and none after it. The logic is co-simulated and draws no current in the bench, so the figures leave out the logic itself, which once locked is only its leakage behind the gate. The logic's own current:
+The figure includes the core at the locked code with the DAC floor, the 10 uA into `ibias`, the squarer with its standard-cell load, the detector and its replica and bias, the idle comparator, the negative rail's pump with the level-shift sink and its reference (15.1 uA at tt on the shift bench alone, schematic), the clock buffer, the kit clock gate (`sg13g2_lgcp_1`, enabled by `locked` through an `sg13g2_inv_1`) and the standard cells between the logic and the analog blocks. The gate stops the logic's clock at the lock, while the negative rail's pump keeps the ungated clock (the design review, finding CR4). The lock runs show the gate passing every clock edge before the lock and none after it (extracted, CI run). The logic is co-simulated and draws no current in the bench, so the figures leave out the logic itself, which once locked is only its leakage behind the gate. The logic's own current:
 
 | logic state | current at 1.2 V, tt | figure |
 |---|---|---|
 | searching, 16 MHz, every input toggling once in ten cycles | 50.1 uA | `flow.logic_ua` |
 | locked, clock stopped at the gate, inputs static | 0.29 uA | `flow.logic_gated_ua` |
 
-Both come from the flow's power report on the routed netlist with the typical Liberty (routed netlist, flow run after the clock gate). The running figure is mostly the clock tree, because the power estimate sees the counter's toggling only through the stated input activity.
+Both come from the flow's power report on the routed netlist with the typical Liberty (routed netlist, CI run). The running figure is mostly the clock tree, because the power estimate sees the counter's toggling only through the stated input activity.
 
 ## Phase noise
 
@@ -166,7 +166,7 @@ The core and the DAC are drawn. Both pass the PDK's DRC and LVS in their own sig
 |---|---|---|---|
 | `xo_core` | drawn | 35,252 um2 (217.2 x 162.3 um) | layout script |
 | `xo_dac` | drawn | 5,009 um2 | layout script |
-| `xo_logic` (`xo_search` behind the clock gate) | placed and routed by the stock flow, not joined to the analog layout | 16,900 um2 (130 x 130 um core, 7,923 um2 of cells) | flow run after the clock gate |
+| `xo_logic` (`xo_search` behind the clock gate) | placed and routed by the stock flow, not joined to the analog layout | 16,900 um2 (130 x 130 um core, 7,923 um2 of cells) | flow of the CI run |
 | `xo_shift`, `xo_peak`, `xo_comp`, `xo_squarer` | not drawn | about 16,000 um2 | estimate, twice the 7,841 um2 of cap_cmim in their schematics |
 | wiring between the blocks | not drawn | not estimated | |
 | whole IP | | about 73,000 um2 (0.073 mm2) before the wiring between the blocks | estimate |
@@ -183,14 +183,11 @@ The capacitors take most of the area. In the core, C1 and C2 fill about 26,000 o
 
 | run | command | notes |
 |---|---|---|
-| CI | `signoff run signoff/nerite.toml` in `.ci/run` on a clean clone, 2026-12-25 | Lock bench at `wait_sel` 2 (128 cycles a step), threshold 0.314 V. Ended `SIGNOFF OPEN` with 43 of 48 items met, every failing item on the pending list |
+| CI | `signoff run signoff/nerite.toml` in `.ci/run` on a clean clone, 2026-12-25, with the model, the logic bench and the clock gate | Lock bench at `wait_sel` 2 (128 cycles a step), threshold 0.314 V. Ended `SIGNOFF OPEN` with 47 of 49 rows met, the two misses on the pending list, and its three planted faults caught |
 | ampcode sweep | `signoff sim signoff/nerite.toml ampcode --corner tt --at code=0,4,8,12,16,20,24,28,31` | Amplitude against code at tt, leg off |
 | crossings | `signoff sim doc/crossings/crossings.toml lock --corner ss_cold_bcs,ff_hot_wcs,ff_hot_low --samples 0` | Threshold 0.319 V and 64-cycle steps |
 | blocks | `signoff run signoff/xo_core.toml` and `signoff run signoff/xo_dac.toml` | DRC, LVS and the block rows, `SIGNOFF PASS` |
-| logic | `signoff sim signoff/nerite.toml logic` | The model's block runs at tt for its table, then 114 cases in Icarus and the reset bench |
-| flow | `signoff sim signoff/nerite.toml flow` | After the clock gate went in |
-| lock with the gate | `signoff sim signoff/nerite.toml lock --corner tt --samples 0` | After the clock gate went in |
-| model | `signoff sim signoff/nerite.toml model` (tt, ss_cold and ff_hot, and 30 mismatch samples at ss_cold), and `signoff sim doc/crossings/crossings.toml model --corner ss_hot_low` (slow devices, 1.08 V, 85 C, 30 samples) | |
+| model | the model bench of the CI run (tt, ss_cold and ff_hot, and 30 mismatch samples at ss_cold), which `signoff sim signoff/nerite.toml model` repeats figure for figure, and `signoff sim doc/crossings/crossings.toml model --corner ss_hot_low` (slow devices, 1.08 V, 85 C, 30 samples) | The logic bench of the CI run takes the model's short block runs at tt for its table, then runs 114 cases and the reset bench in Icarus |
 
 ### Specification rows
 
@@ -204,7 +201,7 @@ Figures are given as tt, ss_cold and ff_hot. A stretch row is printed and gates 
 | Settled peak at `xi`, tt alone (`lock.peak_v`) | 0.25 to 0.40 V | 0.317 | | | extracted | CI | met |
 | Locks a code (`lock.locked`) | 1 | 1 | 1 | 1 | extracted | CI | met |
 | Settled peak at `xi` (`lock.peak_v`) | 0.25 to 0.40 V | 0.317 | 0.331 | 0.323 | extracted | CI | met |
-| Supply current once locked (`lock.idd_ua`) | at most 250 uA at tt | 157.4 | 161.0 | 168.8 | extracted | CI | met |
+| Supply current once locked (`lock.idd_ua`) | at most 250 uA at tt | 157.8 | 161.2 | 169.3 | extracted | CI | met |
 | Squarer duty cycle at 0.25 / 0.40 V (`squarer.duty_pct`) | 45 to 55% | 50.7 / 50.6 | 51.5 / 51.2 | 49.5 / 49.5 | schematic | CI | met |
 | Bias settling after the supply ramp (`powerup.settle_us`) | at most 100 us | 9.9 | 15.8 | 9.9 | extracted | CI | met |
 | Ringing with the motional arm removed (`powerup.ring_mv`) | at most 10 mV | 0.0 | 0.0 | 0.0 | extracted | CI | met |
@@ -214,11 +211,11 @@ Figures are given as tt, ss_cold and ff_hot. A stretch row is printed and gates 
 | Power-up to locked, full crystal (`model.cal_ms`) | printed (stretch) | 25.4 | 25.3 | 25.4 | model | model | stretch |
 | Sigma of the locked code, 30 mismatch samples, full crystal (`model.locked_code`) | printed (stretch) | | 1.31 (codes 18 to 24) | | model | model | stretch |
 | Share of 30 mismatch samples with the locked peak in 0.25 to 0.40 V (`model.peak_ok`) | printed (stretch) | | 1.00 (30 of 30, 0.296 to 0.365 V) | | model | model | stretch |
-| Self-checking bench of the logic around the model (`logic.failures`) | 0 | 0 | | | model table at tt, RTL in Icarus | logic | met |
-| Outputs known after reset in Icarus (`logic.x_outputs`) | 0 | 0 | | | RTL in Icarus | logic | met |
+| Self-checking bench of the logic around the model (`logic.failures`) | 0 | 0 | | | model table at tt, RTL in Icarus | CI | met |
+| Outputs known after reset in Icarus (`logic.x_outputs`) | 0 | 0 | | | RTL in Icarus | CI | met |
 | Routing violations, stock flow (`flow.route_violations`) | 0 | 0 | | | routed netlist | CI | met |
-| Worst setup slack, slow and fast corners, 5% derate (`flow.setup_slack_ns`) | at least 0 ns | 47.56 | | | routed netlist | CI | met |
-| Worst hold slack, slow and fast corners, 5% derate (`flow.hold_slack_ns`) | at least 0 ns | 0.129 | | | routed netlist | CI | met |
+| Worst setup slack, slow and fast corners, 5% derate (`flow.setup_slack_ns`) | at least 0 ns | 47.42 | | | routed netlist | CI | met |
+| Worst hold slack, slow and fast corners, 5% derate (`flow.hold_slack_ns`) | at least 0 ns | 0.092 | | | routed netlist | CI | met |
 
 The flow rows come from `make -s flow` within the CI run, which times the logic at the flow's own slow and fast corners.
 
@@ -231,11 +228,11 @@ These rows are the project's own. They hold the budgets that the specification r
 | Peak at code 31, leg off (`ampcode.peak_v`) | at least 0.45 V | 0.494 | 0.459 | 0.477 | extracted | CI | met |
 | Core device's least VDS at code 16 (`ampcode.mn_vds_min`) | at least 0.1 V | 0.392 | 0.453 | 0.292 | extracted | CI | met |
 | DAC floor's least VSD at code 16 (`ampcode.dac_vsd_min`) | at least 0.2 V | 0.408 | 0.249 | 0.601 | extracted | CI | met |
-| Envelope ripple once locked (`lock.ripple_mv`) | at most 5 mV | 0.21 | 0.26 | 0.15 | extracted | CI | met |
+| Envelope ripple once locked (`lock.ripple_mv`) | at most 5 mV | 0.22 | 0.24 | 0.14 | extracted | CI | met |
 | Step length at `wait_sel` 2 (`lock.wait_cycles`) | 128 cycles | 128 | | | extracted | CI | met |
 | Every one of 8 mismatch samples locks (`lock.locked`) | 1 | | 1 | | extracted | CI | met |
 | Settled peak of those 8 samples, codes 18 to 22 (`lock.peak_v`) | 0.25 to 0.40 V | | 0.310 to 0.354 | | extracted | CI | met |
-| Supply current over the last 16 cycles (`lock.idd_late_ua`) | at most 250 uA at tt | 157.2 | | | extracted | CI | met |
+| Supply current over the last 16 cycles (`lock.idd_late_ua`) | at most 250 uA at tt | 157.5 | | | extracted | CI | met |
 | Negative rail once locked (`lock.vneg_v`) | -0.5 to -0.2 V | -0.327 | -0.365 | -0.269 | extracted | CI | met |
 | Level shift across Rb1, mid at 0.1 V (`shift.shift_v`) | 0.40 to 0.75 V | 0.593 | 0.584 | 0.592 | schematic | CI | met |
 | Negative rail, clock running (`shift.vneg_v`) | -0.5 to -0.2 V | -0.325 | -0.365 | -0.264 | schematic | CI | met |
