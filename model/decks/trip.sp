@@ -7,7 +7,7 @@
 vdd vdd 0 {vdd}
 ibias ibias 0 10u
 
-* the die's first blocks, in the model's order; the DAC gives pbias and sits at a mean drain
+* the DAC gives pbias and sits at a mean drain; this run is a mismatch draw of its own
 xdac ibias leg_en d0 d1 d2 d3 d4 dac_out vdd 0 xo_dac
 xpeak xi det rep det_rst ibias vdd 0 xo_peak
 xcomp det rep vref sample strobe cmp_out vdd 0 xo_comp
