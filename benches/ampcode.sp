@@ -30,12 +30,18 @@ xdut xi_die xo_die ibias vref rst_n 0 0 0 0 clk_out c0 c1 c2 c3 c4 locked amp_lo
 xload clk_load clk_out vdd 0 sg13g2_buf_1
 xq xi_pin xo_pin xtal_q30
 
+* xo's mean settles through the Rb network with a time constant near 9 us at ss_cold, so the
+* run lasts 40 us: at 16 us the DAC's least VSD at code 16 still read 50 mV high there.
+* Steps of 0.5 ns against 0.25 ns moved the peak by about 2 mV.
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vdd) v(xi_die) v(xo_die) v(xdut.xdac.nfloor) i(vdd)
-tran 0.25n 16u 12u 0.25n
++ v(xdut.xdac.nb0) v(xdut.xdac.nb1) v(xdut.xdac.nb2) v(xdut.xdac.nb3) v(xdut.xdac.nb4)
+tran 0.5n 40u 35u 0.5n
 linearize v(vdd) v(xi_die) v(xo_die) v(xdut.xdac.nfloor) i(vdd)
++ v(xdut.xdac.nb0) v(xdut.xdac.nb1) v(xdut.xdac.nb2) v(xdut.xdac.nb3) v(xdut.xdac.nb4)
 wrdata ampcode.dat v(vdd) v(xi_die) v(xo_die) v(xdut.xdac.nfloor) i(vdd)
++ v(xdut.xdac.nb0) v(xdut.xdac.nb1) v(xdut.xdac.nb2) v(xdut.xdac.nb3) v(xdut.xdac.nb4)
 .endc
 .end

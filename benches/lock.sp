@@ -40,10 +40,13 @@ xq xi_pin xo_pin xtal_q30
 set num_threads=1
 save v(xi_die) i(vdd) v(locked) v(amp_low) v(xdut.sample) v(clk_out) v(c0) v(c1) v(c2) v(c3) v(c4) v(xdut.leg_en) @d.xip.xdvss.diodevss_2kv[id]
 + @d.xip.xdvss.diodevss_2kv[capcur] i(v.xq.vkick) v(xdut.xshift.vneg) v(xdut.clk_gated) v(xdut.xgate.int_gate)
++ v(xo_die) v(xdut.mid)
 run
 linearize v(xi_die) i(vdd) v(locked) v(amp_low) v(xdut.sample) v(clk_out) v(c0) v(c1) v(c2) v(c3) v(c4) v(xdut.leg_en) @d.xip.xdvss.diodevss_2kv[id]
 + @d.xip.xdvss.diodevss_2kv[capcur] i(v.xq.vkick) v(xdut.xshift.vneg) v(xdut.clk_gated) v(xdut.xgate.int_gate)
++ v(xo_die) v(xdut.mid)
 wrdata lock.dat v(xi_die) i(vdd) v(locked) v(amp_low) v(xdut.sample) v(clk_out) v(c0) v(c1) v(c2) v(c3) v(c4) v(xdut.leg_en) @d.xip.xdvss.diodevss_2kv[id]
 + @d.xip.xdvss.diodevss_2kv[capcur] i(v.xq.vkick) v(xdut.xshift.vneg) v(xdut.clk_gated) v(xdut.xgate.int_gate)
++ v(xo_die) v(xdut.mid)
 .endc
 .end

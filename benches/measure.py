@@ -132,6 +132,21 @@ def period(time, values, level, start, stop):
     return (edges[-1] - edges[0]) / (len(edges) - 1)
 
 
+def fundamental(time, values, start, cycles, period):
+    """Complex amplitude of the component at 1 / period over whole cycles from start (trapezoids):
+    a cos(wt) + b sin(wt) reads a - jb."""
+    stop = start + cycles * period
+    points = window(time, values, start, stop)
+    if points[0][0] > start + 0.01 * period or points[-1][0] < stop - 0.01 * period:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not covered by the run")
+    w = 2 * math.pi / period
+    total = 0j
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        total += (t1 - t0) * (v0 * complex(math.cos(w * t0), -math.sin(w * t0))
+                              + v1 * complex(math.cos(w * t1), -math.sin(w * t1))) / 2
+    return 2 * total / (points[-1][0] - points[0][0])
+
+
 def elapsed_seconds(deck_path, data_path):
     """Wall time of a run, from its deck being written to its data file being written."""
     for path in (deck_path, data_path):

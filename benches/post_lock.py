@@ -6,8 +6,11 @@ import measure
 CYCLE = 62.5e-9
 # motional resistance of xtal_q30 on the bench board
 RM = 80.0
+# the rail counts as settled once its mean over each cycle stays this close to its level at
+# the end of the first trial
+RAIL_BAND = 0.01
 NAMES = ["xi", "idd", "locked", "amp_low", "sample", "clk", "c0", "c1", "c2", "c3", "c4", "leg", "diode", "diode_cap",
-         "motional", "vneg", "clk_gated", "gate_latch"]
+         "motional", "vneg", "clk_gated", "gate_latch", "xo", "mid"]
 
 
 def level(values, vdd):
@@ -44,6 +47,23 @@ def main():
     figures["wait_cycles"] = round((falls[2] - falls[1]) / clock)
     figures["clock_mhz"] = 1e-6 / clock
 
+    # first trial: the pump starts with the leg off, and the rail and the amplitude must have
+    # settled before the hold capacitor is cleared at 3/4 of the wait
+    wait = figures["wait_cycles"] * clock
+    trial_end = leg_off[0] + wait
+    if trial_end > stop:
+        raise measure.MeasureError("the run stops inside the first trial")
+    rail_end = measure.mean(time, nodes["vneg"], trial_end - 16 * CYCLE, trial_end)
+    cycles = int(wait / clock)
+    cycle_means = [measure.mean(time, nodes["vneg"], leg_off[0] + k * clock, leg_off[0] + (k + 1) * clock)
+                   for k in range(cycles)]
+    outside = [k for k, value in enumerate(cycle_means) if abs(value - rail_end) > RAIL_BAND]
+    figures["rail_settle_cycles"] = outside[-1] + 1 if outside else 0
+    figures["rail_trial1_v"] = rail_end
+    figures["trial1_drift_mv"] = 1e3 * (measure.peak_above_mean(time, nodes["xi"], trial_end - 16 * CYCLE, trial_end)
+                                        - measure.peak_above_mean(time, nodes["xi"], trial_end - 32 * CYCLE,
+                                                                  trial_end - 16 * CYCLE))
+
     lock_edges = measure.crossings(time, nodes["locked"], vdd / 2, "rise")
     figures["locked"] = 1 if lock_edges and level(nodes["locked"], vdd) else 0
     if not figures["locked"]:
@@ -68,6 +88,10 @@ def main():
     figures["idd_ua"] = -1e6 * measure.mean(time, nodes["idd"], lock_edges[0] + CYCLE, lock_edges[0] + 17 * CYCLE)
     figures["idd_late_ua"] = -1e6 * measure.mean(time, nodes["idd"], start, stop)
     figures["vneg_v"] = measure.mean(time, nodes["vneg"], start, stop)
+    figures["xi_mean_v"] = measure.mean(time, nodes["xi"], start, stop)
+    figures["xo_mean_v"] = measure.mean(time, nodes["xo"], start, stop)
+    figures["mid_mean_v"] = measure.mean(time, nodes["mid"], start, stop)
+    figures["shift_v"] = figures["xo_mean_v"] - figures["mid_mean_v"]
     figures["ripple_mv"] = 1e3 * measure.ripple(time, nodes["xi"], stop - 32 * clock, stop, clock)
     figures["diode_locked_ua"] = 1e6 * measure.peak(time, conduction, start, stop)
     figures["diode_locked_total_ua"] = 1e6 * measure.peak(time, nodes["diode"], start, stop)

@@ -3,10 +3,12 @@
 .include $ROOT/spice/nerite_clock.spice
 .include $ROOT/spice/board.spice
 
-* search logic held in reset: leg on and code 31, as the registers sit while rst_n is low
+* search logic held at code 31 with the leg on, as in reset; with the crystal fitted the leg is
+* off, as after the first wait, because the rail's pump idles while the leg is on
 .subckt xo_search clk rst_n ws0 ws1 ws2 ws3 cmp leg c0 c1 c2 c3 c4 locked amp_low det_rst sample
 + strobe vdd vss
-rleg leg vdd 1k
+rleg leg leg_level 1k
+vleg leg_level vss {vdd*(1 - clock)}
 rc0 c0 vdd 1k
 rc1 c1 vdd 1k
 rc2 c2 vdd 1k
@@ -33,12 +35,17 @@ xload clk_load clk_out vdd 0 sg13g2_buf_1
 * Q = 30 crystal; clock = 0 opens its motional arm through 1 Tohm, clock = 1 lets it oscillate so
 * the squarer clocks the negative rail's pump
 .param arm_closed={clock}
-* with the clock running only the rail is read, which settles well inside 25 us
-.param tstop={80u - 55u*arm_closed}
+* with the clock running only the rail is read: it passes 80% by 11.5 us at every corner and
+* its mean over 16 to 18 us is within 0.3 mV of that over 23 to 25 us
+.param tstop={80u - 62u*arm_closed}
 xq xi_pin xo_pin xtal lm=23.87u cm=6.09p rm={80 + (1 - arm_closed)*1e12}
 
+* 10 ns steps serve the bias alone; with the clock running the step stays at 5 ns, because
+* 10 or 20 ns moves rail_us by 1.4 us at tt
+.param tmax={5n + 5n*(1 - arm_closed)}
+
 .option method=gear reltol=1e-4
-.tran 2n {tstop} 0 5n
+.tran 2n {tstop} 0 {tmax}
 .control
 set num_threads=1
 save v(xi_die) v(xdut.xpeak.vb) v(xdut.xsq.sb) v(xdut.xshift.vneg)

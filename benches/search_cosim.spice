@@ -1,7 +1,8 @@
 * Search logic for the whole-circuit decks: the RTL in Icarus through d_cosim
 
-* Bridges at vdd/2 and a kit buffer on every output, so the analog blocks see cell edges
-* and no input is ever UNKNOWN. The testbench shell xo_search_cosim sends leg_en, code and
+* Bridges at vdd/2, so no input is ever UNKNOWN. The outputs drive the top level's kit
+* buffers, which give the analog blocks cell edges; a second buffer here made every lock run
+* a fifth longer and moved no figure. The testbench shell xo_search_cosim sends leg_en, code and
 * sample inverted, because d_cosim holds every output low at the operating point; the ~ on
 * those ports turns them back, so the operating point is the reset state (leg on, code 31).
 .subckt xo_search clk rst_n ws0 ws1 ws2 ws3 cmp leg c0 c1 c2 c3 c4 locked amp_low det_rst sample
@@ -12,17 +13,6 @@ asearch [clk_d rst_n_d ws3_d ws2_d ws1_d ws0_d cmp_d]
 + [~leg_d ~c4_d ~c3_d ~c2_d ~c1_d ~c0_d locked_d amp_low_d det_rst_d ~sample_d strobe_d] search_logic
 .model search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/xo_search_cosim.vvp"] delay=0.1n
 aout [leg_d c4_d c3_d c2_d c1_d c0_d locked_d amp_low_d det_rst_d sample_d strobe_d]
-+ [leg_a c4_a c3_a c2_a c1_a c0_a locked_a amp_low_a det_rst_a sample_a strobe_a] to_analog
++ [leg c4 c3 c2 c1 c0 locked amp_low det_rst sample strobe] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
-xbleg leg leg_a vdd vss sg13g2_buf_1
-xbc4 c4 c4_a vdd vss sg13g2_buf_1
-xbc3 c3 c3_a vdd vss sg13g2_buf_1
-xbc2 c2 c2_a vdd vss sg13g2_buf_1
-xbc1 c1 c1_a vdd vss sg13g2_buf_1
-xbc0 c0 c0_a vdd vss sg13g2_buf_1
-xblock locked locked_a vdd vss sg13g2_buf_1
-xbamp amp_low amp_low_a vdd vss sg13g2_buf_1
-xbdet det_rst det_rst_a vdd vss sg13g2_buf_1
-xbsam sample sample_a vdd vss sg13g2_buf_1
-xbstb strobe strobe_a vdd vss sg13g2_buf_1
 .ends xo_search

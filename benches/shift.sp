@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} 20n 0.3n 0.3n 31n 62.5n)
 xbuf clk clk_source vdd 0 sg13g2_buf_1
 vmid mid 0 {vmid}
-xdut clk mid vdd 0 xo_shift
+xdut clk 0 mid vdd 0 xo_shift
 
 * rhigh copy of the core's Rb1, read with 1 uA, turns the sink current into the shift
 itest 0 rtest 1u

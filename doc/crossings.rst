@@ -3,7 +3,7 @@ Crossing runs
 
 The CI corners pair slow devices with cold, low supply and high passives
 (ss_cold) and fast devices with hot, high supply and low passives (ff_hot).
-The crossings that those corners leave out are three more corners in
+The crossings that those corners leave out are four more corners in
 ``doc/crossings/crossings.toml``, which includes the sign-off configuration
 and is run with ``signoff sim`` outside CI:
 
@@ -26,15 +26,23 @@ and is run with ``signoff sim`` outside CI:
      - fast
      - 1.08 V, 85 C
      - bcs
+   * - ``ss_hot_low``
+     - slow
+     - 1.08 V, 85 C
+     - wcs
 
 Every figure below simulates the extracted core and DAC, with fingers merged,
-and the other blocks as schematics.
+and the other blocks as schematics. Because not every block is drawn,
+``signoff sim`` reports each row as met on the schematic.
 
 Whole circuit
 -------------
 
-``signoff sim doc/crossings/crossings.toml lock --corner
-ss_cold_bcs,ff_hot_wcs,ff_hot_low --samples 0``:
+The figures below are from the design in which the rail's pump in
+``xo_shift`` idles while the start-up leg is on. They come from ``signoff sim
+doc/crossings/crossings.toml lock --corner ss_cold_bcs,ff_hot_wcs,ff_hot_low
+--samples 0 -j 3``, with the bench's own threshold of 0.314 V and
+``wait_sel`` 2 (128-cycle waits). Each corner took about 870 s on one core.
 
 .. list-table::
    :header-rows: 1
@@ -45,28 +53,40 @@ ss_cold_bcs,ff_hot_wcs,ff_hot_low --samples 0``:
      - ff_hot_low
    * - Locked code
      - 15
-     - 19
+     - 18
      - 15
    * - Peak at xi once locked
-     - 0.341 V
-     - 0.314 V
+     - 0.337 V
+     - 0.305 V
      - 0.328 V
    * - Supply current once locked
-     - 141.7 uA
-     - 185.9 uA
-     - 153.9 uA
+     - 142.0 uA
+     - 183.0 uA
+     - 154.3 uA
    * - Negative rail once locked
      - -0.280 V
      - -0.351 V
      - -0.229 V
    * - Envelope ripple
-     - 0.25 mV
-     - 0.33 mV
-     - 0.27 mV
+     - 0.17 mV
+     - 0.18 mV
+     - 0.20 mV
+   * - Shift of xo above the Rb midpoint once locked
+     - 0.495 V
+     - 0.658 V
+     - 0.452 V
+   * - Rail settling after the leg switches off
+     - 5 cycles
+     - 3 cycles
+     - 3 cycles
 
-These runs used a threshold of 0.319 V and 64-cycle waits. The threshold has
-since moved to 0.314 V, which lowers the trip by about 5 mV, and the waits to
-128 cycles. The search locks inside the window at every crossing.
+The search locks inside the window at every crossing, and every lock row of
+the sign-off configuration holds there. The tightest are the rail and the
+shift at the fast, hot, 1.08 V crossing, 29 mV inside the -0.2 V bound and
+52 mV above the 0.4 V floor. The rail settles well inside the 32 cycles that
+the first trial allows before its hold capacitor is cleared. With fast
+devices and high passives at 1.32 V the search locks code 18, and its peak of
+0.305 V lies 6 mV above that crossing's trip of 0.299 V (trip bench, below).
 
 The fast, hot, 1.08 V crossing is where Mn has the least drain headroom,
 because xi's mean is lowest there and the rail is shallowest.
@@ -90,12 +110,19 @@ because xi's mean is lowest there and the rail is shallowest.
      - 0.446 V
 
 Code 31 clears 0.45 V and code 16 keeps Mn's drain above its 0.1 V budget.
+This table comes from the earlier design, whose pump still ran while the leg
+was on, and has not been rerun since the pump's gating.
 
 Changed blocks
 --------------
 
-``signoff sim doc/crossings/crossings.toml dac shift rneg --corner
-ss_cold_bcs,ff_hot_wcs,ff_hot_low --samples 0``:
+``signoff sim doc/crossings/crossings.toml rneg shift dac --corner
+ss_cold_bcs,ff_hot_wcs,ff_hot_low,ss_hot_low --samples 0 -j 2`` (165 s).
+The rneg bench runs each corner at 1.08 V and at -40 and 85 C, as its rows
+ask. It gives an idle figure (AC at the operating point) and a clocked one (a
+50 uA, 16 MHz drive with the squarer clocking), and the rows take the lesser
+of the two. The search is held in reset there, so the leg is on and the pump
+idles in both states.
 
 .. list-table::
    :header-rows: 1
@@ -104,35 +131,60 @@ ss_cold_bcs,ff_hot_wcs,ff_hot_low --samples 0``:
      - ss_cold_bcs
      - ff_hot_wcs
      - ff_hot_low
-   * - Rneg at full drive, 1.08 V, -40 / 85 C (rneg)
-     - 769 / 626 ohm
-     - 697 / 543 ohm
-     - 767 / 624 ohm
+     - ss_hot_low
+   * - Rneg at full drive, 1.08 V, -40 C, idle / clocked (rneg)
+     - 769 / 767 ohm
+     - 697 / 690 ohm
+     - 767 / 769 ohm
+     - 686 / 686 ohm
+   * - Rneg at full drive, 1.08 V, 85 C, idle / clocked (rneg)
+     - 626 / 622 ohm
+     - 543 / 537 ohm
+     - 624 / 624 ohm
+     - 539 / 533 ohm
+   * - DAC's least VSD at full drive, -40 / 85 C (rneg)
+     - 0.238 / 0.307 V
+     - 0.338 / 0.405 V
+     - 0.336 / 0.411 V
+     - 0.236 / 0.301 V
    * - Level shift with mid at 0.1 V (shift)
      - 0.492 V
      - 0.680 V
      - 0.470 V
+     - 0.539 V
    * - Negative rail (shift)
      - -0.277 V
      - -0.351 V
      - -0.224 V
+     - -0.327 V
    * - Pump and reference supply current (shift)
-     - 10.2 uA
-     - 21.1 uA
-     - 14.2 uA
+     - 10.3 uA
+     - 21.2 uA
+     - 14.3 uA
+     - 13.1 uA
    * - Least DAC step (dac)
      - 0.999 LSB
      - 1.000 LSB
      - 1.000 LSB
+     - 1.000 LSB
    * - Code 31 current (dac)
-     - 173.4 uA
-     - 177.8 uA
-     - 176.4 uA
+     - 173.1 uA
+     - 177.4 uA
+     - 175.6 uA
+     - 174.1 uA
 
-Every row holds at the crossings. The shift is largest with fast devices and
-high passives at 1.32 V, where the DAC has the most headroom.
+Every row holds at the crossings. The clocked Rneg lies within 7 ohm of the
+idle one, and the least is 533 ohm, slow and hot. The DAC's least VSD at full
+drive comes from the clocked state everywhere and is smallest with slow
+devices at -40 C (0.236 V against 0.2 V). The rail with fast devices and low
+passives at 1.08 V is 24 mV inside its -0.2 V bound. The shift is largest
+with fast devices and high passives at 1.32 V, where the DAC has the most
+headroom. Because the rneg rows fix the supply and the temperature, the rneg
+figures of ``ff_hot_low`` and ``ss_hot_low`` are those of the CI corners
+``ff_hot`` and ``ss_cold``.
 
-The detector and comparator changed too (threshold 0.314 V, ``signoff sim
+The detector and comparator changed in the revision before the pump's
+gating (threshold 0.314 V, ``signoff sim
 doc/crossings/crossings.toml detector trip --corner
 ss_cold_bcs,ff_hot_wcs,ff_hot_low --samples 0``, schematic):
 
@@ -194,5 +246,7 @@ and the phase-noise estimate is -142.0 dBc/Hz at 1 kHz (model).
 Blocks left alone
 -----------------
 
-The squarer was not changed, and its crossing runs of the first circuit stand
-(schematic): duty 49.4 to 51.5% and hysteresis 3.5 to 9.2 mV at xi.
+The detector, comparator and squarer did not change with the pump's gating,
+so their runs above and below were not repeated. The squarer's crossing runs
+of the first circuit stand (schematic): duty 49.4 to 51.5% and hysteresis
+3.5 to 9.2 mV at xi.

@@ -6,6 +6,8 @@ the specification and the plan. They worked concrete cases through it by hand
 and reported faults that they could show. A second reading of the plan added
 two more cases (R1 and R2 below). The first whole circuit was reviewed in turn
 (CR1 to CR8), and so were the changes that review asked for (CR9 to CR13).
+The drawn core and the model were reviewed next (CR14 to CR24); the findings
+whose fixes are not built yet stand in ``signoff/pending``.
 This table keeps each finding with the run or test that covers it. A row of ``signoff/nerite.toml`` is named as
 ``bench.figure``; rows still unmet stand in ``signoff/pending``.
 
@@ -238,8 +240,8 @@ This table keeps each finding with the run or test that covers it. A row of ``si
        rhigh's corner, 0.36 V at ss_cold and 0.16 V at ff_hot.
      - serious
      - The sink's current is vdd across four rhigh units matched to Rb1,
-       mirrored by 1.8, with the clamp's VGS and the reference diode's VGS
-       cancelling. The shift is 0.58 to 0.59 V at the three corners.
+       mirrored by 1.8 (1.5 since the settled ampcode runs of CR16), with the
+       clamp's VGS and the reference diode's VGS cancelling.
      - ``shift.shift_v`` at every corner (row ``shift_level``), and the rows
        of CR2.
    * - CR10
@@ -271,6 +273,92 @@ This table keeps each finding with the run or test that covers it. A row of ``si
      - serious
      - The tally below, from the measured seconds of each bench.
      - The tally below and the CI wall time of each landing.
+
+   * - CR14
+     - The start-up margin was read at the operating point, where the squarer
+       does not toggle and the negative rail idles near +0.11 V. Once the
+       pump ran, the sink's reference current grew with the rail, xo's mean
+       rose into the DAC's sources and Rneg at full drive fell from 686 to
+       213 ohm at ss_cold, 1.08 V, -40 C, and from 730 to 391 ohm at tt,
+       1.08 V, -40 C (clocked rneg run with the pump always on).
+     - fatal
+     - The pump idles while the start-up leg is on (a NOR of ``clk`` and
+       ``leg_en`` drives its first phase), so at full drive the rail stays
+       idle and the shift is about 0.3 V, and it pumps from the first trial
+       on, where the locked state needs the full shift. A reference between
+       vdd and vss was not chosen: one shift would then serve full drive and
+       lock at each corner, and forced-rail runs at ss_cold show Rneg falling
+       below 500 ohm once the shift at full drive passes 0.5 V, while the
+       lock at ff_hot needs about 0.4 V of it. Gating keeps each state
+       where it was measured and adds two transistors.
+     - ``rneg.rneg_ohm``, the lesser of ``rneg_idle_ohm`` and
+       ``rneg_clocked_ohm`` (rows ``rneg_full_drive`` at both ends of the
+       temperature range and ``rneg_mismatch``); ``lock.rail_settle_cycles``
+       (row ``rail_first_trial``) for the first trial's settling; the model's
+       start-up curve from the clocked figure (``model.t90_ms``).
+   * - CR15
+     - Once locked, a loss of oscillation goes unseen and the core restarts,
+       if at all, at the locked code.
+     - serious
+     - Not built yet: a clock-failure detector that forces full drive.
+     - Open, ``clock_failure`` in ``signoff/pending``.
+   * - CR16
+     - The DAC headroom row read only the floor source, at code 16, in one
+       state of the rail.
+     - moderate
+     - The least source-drain voltage over every source in use: floor, leg
+       and each bit source behind its switch. Read once settled (40 us
+       ampcode runs), the ratio of 1.8 left the sources 0.15 V at code 16 at
+       ss_cold, so the sink's mirror ratio went to 1.5.
+     - ``rneg.dac_vsd_min_v`` at full drive, idle and clocked, 1.08 V, both
+       temperature ends (row ``dac_headroom_full``), and
+       ``ampcode.dac_vsd_min`` at codes 16 and 31 with the rail pumped (rows
+       ``dac_headroom``, ``dac_headroom_31``).
+   * - CR17
+     - The shift row held the midpoint at +0.1 V, where the circuit never is
+       at lock.
+     - moderate
+     - The shift is read in the lock run itself, as xo's mean less the
+       midpoint's mean over the last 16 cycles. The README says what sets it.
+     - ``lock.shift_v`` at every corner (row ``shift_level``), and the
+       crossing runs in ``doc/crossings.rst``.
+   * - CR18
+     - The model's agreement row bounded its error on one side only.
+     - minor
+     - The locked row is now -10 to +10%.
+     - Row ``model_agreement``.
+   * - CR19
+     - A trial whose code cannot sustain the oscillation stops the clock and
+       stalls the search.
+     - serious
+     - Not built yet: a lost clock counts the trial as failed.
+     - Open, ``clock_failure`` in ``signoff/pending``.
+   * - CR20
+     - The sign-off took about 280 CPU-minutes, more than a 2-core machine
+       can run within CI's 120 minutes.
+     - serious
+     - Time cuts measured before they were made, listed below, and the
+       sign-off's CPU total printed by ``.ci/run``.
+     - The tally below and the total that ``.ci/cpu_total.py`` prints at
+       each landing.
+   * - CR21, CR22
+     - Bypass would keep the logic clocked and let ``clk_fail`` turn on full
+       drive with no crystal.
+     - serious
+     - Not built yet.
+     - Open, ``bypass`` in ``signoff/pending``.
+   * - CR23
+     - An RC timer that every edge discharges reads "clock running" at
+       power-up.
+     - serious
+     - Not built yet: the timer's zero state must mean failure.
+     - Open, ``clock_failure`` in ``signoff/pending``.
+   * - CR24
+     - Kit cells in the SPICE top level sit in no drawn block, and the clock
+       gate exists twice.
+     - serious
+     - Not built yet.
+     - Open, ``one_copy_of_every_device`` in ``signoff/pending``.
 
 CI time
 -------

@@ -98,3 +98,63 @@ as ``diode_full_total_ua`` and ``diode_locked_total_ua``. At tt the forward
 conduction is 0.0031 uA at full drive and 1.2e-5 uA once locked
 (``signoff sim signoff/nerite.toml lock --corner tt``, schematic), as the
 diode model's saturation currents give for -0.48 V.
+
+Start-up margin read with the rail idle
+---------------------------------------
+
+The rneg bench read the negative resistance at the operating point, where
+the squarer does not toggle, so the negative rail sat idle near +0.11 V. A
+real start-up leaves that state within a few cycles: once xi swings a few
+times the squarer's hysteresis, the pump takes the rail to -0.32 to -0.37 V.
+The sink's reference runs from vdd through four rhigh units and a diode down
+to the rail, so its current, and the shift across Rb1, grew with the rail.
+xo's mean then rose into the DAC's sources. With the bench's clocked run
+(50 uA at 16 MHz in place of the motional arm) and the pump always on, Rneg
+at full drive fell from 686 to 213 ohm at ss_cold (1.08 V, -40 C, xo's mean
+0.995 V) and from 730 to 391 ohm at tt at 1.08 V and -40 C (scratch copies
+of ``benches/rneg.sp`` with the pump's enable tied low, schematic and
+extracted core and DAC as in the sign-off). The clocked figure agrees with
+the AC figure when both sit at the same xo mean: 213 against 209 to 223 ohm
+at ss_cold and 391 against 395 ohm at tt, with the rail forced near the
+clocked run's level in AC runs. At the same rail the clocked run settles
+with xo's mean 10 to 30 mV lower than the AC run, because the drive is not
+quite small-signal, and the figure is steep in xo's mean there, so the
+comparison is made at equal xo.
+
+The pump now idles while the start-up leg is on. Its first phase comes from
+a NOR of ``clk`` and ``leg_en``, so at full drive the rail stays idle, the
+shift is about 0.3 V and xo's mean stays inside the DAC's headroom (0.75 V at
+ss_cold, 1.08 V, -40 C). The clocked and idle figures now agree within 1% at
+every corner and both ends of the temperature range. From the first trial
+on, where the locked state needs the full shift, the pump runs as before and
+the rail settles within five cycles of the leg switching off. The rneg bench
+prints both figures and the lesser as ``rneg_ohm``.
+
+Amplitude-against-code runs read before xo had settled
+------------------------------------------------------
+
+The ``ampcode`` bench read its figures 12 to 16 us after the operating point.
+Longer runs of the same deck (32 to 40 us, 0.5 ns steps, schematic and
+extracted core and DAC as in the sign-off) showed xo's mean still rising
+there. The Rb network settles it with a time constant near 9 us at ss_cold,
+after the amplitude's growth has pulled xi's mean and the midpoint down. At
+code 16 at ss_cold xo's mean went from 0.666 V at 16 us to 0.757 V at 31 us,
+and the DAC's least source-drain voltage fell from 0.221 to 0.150 V, under
+the sources' saturation voltage (0.18 V), while the peak fell by 11 mV. At tt
+the same reading moved by 30 mV, and at ff_hot by under 1 mV. The mirror
+ratio of 1.8 had been chosen on the short runs.
+
+Settled, Mn has room to spare: its least drain voltage at code 16 was 0.57 V
+at ss_cold. The sink's mirror ratio is now 1.5, which lowers the shift by a
+sixth. At 31 us the DAC keeps 0.253 V at code 16 at ss_cold, Mn keeps 0.219 V
+at code 16 at ff_hot, and code 31 reaches 0.459 V at ss_cold and 0.484 V at
+ff_hot (design runs with the sink's width as the only change). The bench now
+runs for 40 us and prints how far xo's mean still moves over its last 5 us
+(``ampcode.xo_drift_mv``).
+
+The lock bench's 128-cycle trials (8 us) are shorter than that time constant
+too. What the search reads there is the amplitude, which moves by 0.4 to
+3.4 mV over the last 32 cycles of the first trial at the corners and
+crossings (``lock.trial1_drift_mv``), but the supply current and the shift
+read once locked are those of a bias still on its way. The real crystal's
+trials last milliseconds.

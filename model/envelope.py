@@ -44,6 +44,20 @@ class Curve:
         return float(top)
 
 
+class Clocked:
+    """Rneg at full drive: idle below the squarer's clock level, clocked from it upward."""
+
+    def __init__(self, idle, clock_level, clocked):
+        self.idle = float(idle)
+        self.clock_level = clock_level
+        self.clocked = clocked
+
+    def __call__(self, amplitude):
+        if amplitude < self.clock_level:
+            return self.idle
+        return self.clocked(amplitude)
+
+
 class Surface:
     """Rneg against amplitude and DAC code: curves at a few core currents, linear in current."""
 

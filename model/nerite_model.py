@@ -20,19 +20,24 @@ from blocks import BlockError  # noqa: E402
 NOMINAL_LEVELS = {0: [0.1e-3, 0.2e-3, 0.35e-3, 0.5e-3],
                   16: [0.3e-3, 0.5e-3, 0.65e-3, 0.8e-3],
                   31: [0.5e-3, 0.7e-3, 0.9e-3, 1.1e-3]}
-FULL_LEVELS = [0.3e-3, 0.8e-3, 1.3e-3, 1.8e-3]
+# full drive starts at 50 uA, which swings xi by about 24 mV, so the squarer already clocks
+# the rail's pump as it does in a starting crystal
+FULL_LEVELS = [50e-6, 0.3e-3, 0.8e-3, 1.3e-3, 1.8e-3]
 SAMPLE_CODES = [14, 24]
 SAMPLE_LEVELS = [0.5e-3, 0.75e-3]
 # the first level settles the bias from rest; later steps are smaller and settle sooner
 HOLD = 4e-6
 SAMPLE_HOLDS = [4e-6, 2.5e-6]
-EDGE = 0.3e-6
+# Every ramp spans whole cycles and every break falls on a cycle boundary, so the sine
+# leaves no net charge on the pins, which would otherwise take microseconds to leave
+# through the bias resistors.
+EDGE = 5 * blocks.PERIOD
 READ_CYCLES = 8
 SMALL_AMPLITUDE = 1e-3
 
 # trip run: frames of 10 cycles, 3.3 mV apart at a corner and 5 mV apart in a sample
-TRIP = {"cycles": 10, "measures": 54, "t_start": 2e-6, "amp_start": 0.23, "amp_stop": 0.41}
-SAMPLE_TRIP = dict(TRIP, measures=24, amp_start=0.26, amp_stop=0.38)
+TRIP = {"cycles": 10, "measures": 36, "t_start": 2e-6, "amp_start": 0.26, "amp_stop": 0.38}
+SAMPLE_TRIP = dict(TRIP, measures=24)
 
 WAIT_SEL = 11
 # the logic counts once the squarer gives clean edges: twice its 10 mV hysteresis limit
@@ -88,9 +93,9 @@ def staircase(levels, holds=None):
     ends = []
     time = 0.0
     for level, hold in zip(levels, holds or [HOLD] * len(levels)):
-        points.append(f"{time + EDGE:.4g} {level:.6g}")
+        points.append(f"{time + EDGE:.7g} {level:.6g}")
         time += hold
-        points.append(f"{time:.4g} {level:.6g}")
+        points.append(f"{time:.7g} {level:.6g}")
         ends.append(time)
     return " ".join(points), ends, time
 
@@ -123,7 +128,7 @@ def rneg_curve(env, name, code, leg, levels, holds=None, sweep=False):
         data = f"{name}.dat"
         tokens.update({"ENVELOPE": pwl,
                        "TRAN": (f"save v(xi_die) v(xi_pin) v(xo_pin) v(envelope)\n"
-                           f"tran 1n {stop:.4g} 0 1n\n"
+                           f"tran 1n {stop:.7g} 0 1n\n"
                            f"wrdata {data} v(xi_die) v(xi_pin) v(xo_pin) v(envelope)")})
     expect = ["rneg_small_ohm"] + ([f"dac_{k}" for k in range(33)] if sweep else [])
     figures = simulate(env, name, "rneg.sp", tokens, {"code": code, "leg": leg}, expect)
@@ -136,6 +141,34 @@ def curve_from(small, points):
     if any(a <= SMALL_AMPLITUDE for a, _, _ in points):
         raise ModelError("a drive level gave no amplitude above the small-signal point")
     return envelope.Curve(amplitudes, [small] + [r for _, r, _ in points])
+
+
+def start_curve(idle, points):
+    """Full-drive Rneg: the idle figure below the clock level, the clocked levels from it up."""
+    if len(points) < 2:
+        raise ModelError(f"full drive needs two or more clocked levels, got {len(points)}")
+    values = [idle] + [value for point in points for value in point]
+    if not all(math.isfinite(value) for value in values):
+        raise ModelError("full-drive Rneg or amplitude is not a number")
+    if points[0][0] < CLOCK_LEVEL:
+        raise ModelError(f"the smallest full-drive level swings xi by {1e3 * points[0][0]:.1f} mV, "
+                         f"below the {1e3 * CLOCK_LEVEL:.0f} mV clock level")
+    clocked = envelope.Curve([a for a, _, _ in points], [r for _, r, _ in points])
+    return envelope.Clocked(idle, CLOCK_LEVEL, clocked)
+
+
+def start_time(start, full, limit=0.1):
+    """Time from the thermal amplitude to 90% of the settled one at full drive.
+
+    The run is split at the clock level, where Rneg steps, as the calibration's is."""
+    target = 0.9 * envelope.settled(full)
+    if start >= target:
+        raise ModelError(f"the start amplitude {start:.3g} V is above 90% of the settled one")
+    to_clock = envelope.time_to(start, CLOCK_LEVEL, full, limit) if start < CLOCK_LEVEL else 0.0
+    if to_clock is None:
+        return None
+    rest = envelope.time_to(max(start, CLOCK_LEVEL), target, full, limit - to_clock)
+    return None if rest is None else to_clock + rest
 
 
 def trip_frames(path, trip):
@@ -261,7 +294,7 @@ def fit(env, light):
         # which only sets where the first trial starts
         full = surface.at_current(currents[32])
     else:
-        full = curve_from(full_small, full_points)
+        full = start_curve(full_small, full_points)
     trip, comparator, frames = trip_run(env, SAMPLE_TRIP if light else TRIP)
     return {"currents": currents, "surface": surface, "full": full, "full_small": full_small,
             "points": points, "full_points": full_points, "trip": trip,
@@ -285,8 +318,10 @@ def model_figures(env, table=None):
     full_peak = envelope.settled(full)
     start, volts_per_amp = start_amplitude(fitted, env["kelvin"])
 
-    figures = {"rneg_start_ohm": fitted["full_small"], "trip_v": trip,
-               "comp_trip_mv": 1e3 * fitted["comparator"]}
+    figures = {"rneg_start_ohm": fitted["full_small"]}
+    if fitted["full_points"]:
+        figures["rneg_start_clocked_ohm"] = fitted["full_points"][0][1]
+    figures.update({"trip_v": trip, "comp_trip_mv": 1e3 * fitted["comparator"]})
     trace = []
     run = envelope.calibrate(surface, full, trip, WAIT_SEL, start, CLOCK_LEVEL, trace)
     if run["code"] is None:
@@ -303,7 +338,7 @@ def model_figures(env, table=None):
         # a sample has no large-signal run at full drive, so no start-up time
         return figures, fitted, peaks, trace
 
-    t90 = envelope.time_to(start, 0.9 * full_peak, full, limit=0.1)
+    t90 = start_time(start, full)
     if t90 is None:
         raise ModelError("full drive does not reach 90% of its amplitude in 100 ms")
     figures.update({"full_peak_v": full_peak, "t90_ms": 1e3 * t90})
@@ -371,6 +406,9 @@ def report(figures, fitted, peaks):
     for code, (small, found) in sorted(fitted["points"].items()):
         listed = ", ".join(f"{a:.3f} V {r:.1f} ohm" for a, r, _ in found)
         print(f"# rneg at code {code}: small-signal {small:.1f} ohm; {listed}")
+    if fitted["full_points"]:
+        listed = ", ".join(f"{a:.3f} V {r:.1f} ohm" for a, r, _ in fitted["full_points"])
+        print(f"# rneg at full drive: idle {fitted['full_small']:.1f} ohm; clocked {listed}")
     print("# settled peak per code (V): " + " ".join(f"{p:.3f}" for p in peaks))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -5,9 +5,10 @@ F_CLOCK = 16e6
 CMIM_DENSITY = 1.5e-3  # F/m2
 RHIGH_UNIT = 250e3  # the core's Rb1, w 0.5 um, l 85 um, typical
 
-# sink and its reference: 0.54 V across Rb1 at 1.2 V keeps Mn out of triode near code 31 at
-# 1.08 V and leaves the DAC floor 0.25 V at ss_cold (ampcode runs at mirror ratios 1.5 to 2.1)
-SHIFT = 0.54
+# sink and its reference: 0.45 V across Rb1 at 1.2 V. Read once settled (32 us ampcode runs),
+# a ratio of 1.8 left the DAC's sources 0.15 V at code 16 at ss_cold, under their saturation
+# voltage; 1.5 leaves them 0.25 V there and Mn 0.22 V at code 16 at ff_hot.
+SHIFT = 0.45
 I_SINK = SHIFT / RHIGH_UNIT
 L_MIRROR = 4e-6
 GM_ID_MIRROR = 12

@@ -4,7 +4,7 @@
 
 * analog blocks
 xcore xi xo mid vss xo_core
-xshift clk mid vdd vss xo_shift
+xshift clk leg_en mid vdd vss xo_shift
 xdac ibias leg_en d0 d1 d2 d3 d4 xo vdd vss xo_dac
 xpeak xi det rep det_rst ibias vdd vss xo_peak
 xcomp det rep vref sample strobe cmp_out vdd vss xo_comp

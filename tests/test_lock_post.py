@@ -13,7 +13,8 @@ LOCK = RELEASE + 6 * WAIT
 STOP = LOCK + 4.5e-6
 STEP = 1e-9
 NAMES = ["xi", "idd", "locked", "amp_low", "sample", "clk", "c0", "c1", "c2", "c3", "c4", "leg", "diode", "diode_cap",
-         "motional", "vneg", "clk_gated", "gate_latch"]
+         "motional", "vneg", "clk_gated", "gate_latch", "xo", "mid"]
+LEG_OFF = RELEASE + WAIT
 
 
 def run_state(t, code=17, lock=LOCK, motional_locked=1e-3):
@@ -36,6 +37,8 @@ def run_state(t, code=17, lock=LOCK, motional_locked=1e-3):
         "vneg": -0.3,
         "clk_gated": clock if gate_open else 0.0,
         "gate_latch": VDD if gate_open else 0.0,
+        "xo": 0.65 + 0.15 * math.sin(2 * math.pi * t / PERIOD),
+        "mid": 0.06,
     }
     final = code if locked else 31
     values.update({f"c{bit}": VDD * (final >> bit & 1) for bit in range(5)})
@@ -71,6 +74,51 @@ def test_known_lock(tmp_path):
     assert figures["gate_open_start"] == 1
     assert figures["logic_edges_missed"] == 0
     assert figures["logic_edges_locked"] == 0
+    assert figures["shift_v"] == pytest.approx(0.59, abs=1e-3)
+    assert figures["xo_mean_v"] == pytest.approx(0.65, abs=1e-3)
+    assert figures["mid_mean_v"] == pytest.approx(0.06, abs=1e-6)
+    assert figures["rail_settle_cycles"] == 0
+    assert figures["rail_trial1_v"] == pytest.approx(-0.3, abs=1e-6)
+    assert figures["trial1_drift_mv"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("idle, pumped", [(0.11, -0.3), (-0.3, 0.11)])
+def test_rail_settling_after_the_leg_switches_off(tmp_path, idle, pumped):
+    # 2-cycle time constant: a cycle's mean lies 0.41 V x 2 (1 - exp(-1/2)) exp(-k/2) from the end,
+    # under 10 mV from cycle 7 on
+    def state(t):
+        values = run_state(t)
+        if t < LEG_OFF:
+            values["vneg"] = idle
+        else:
+            values["vneg"] = pumped + (idle - pumped) * math.exp(-(t - LEG_OFF) / (2 * PERIOD))
+        return values
+    write(tmp_path, state)
+    code, figures = post(tmp_path)
+    assert code == 0
+    assert figures["rail_settle_cycles"] == 7
+    assert figures["rail_trial1_v"] == pytest.approx(pumped, abs=1e-4)
+
+
+@pytest.mark.parametrize("slope", [-1e-3, 2e-3])
+def test_first_trial_drift(tmp_path, slope):
+    # the amplitude in the first trial moves by `slope` volts every 16 cycles
+    def state(t):
+        values = run_state(t)
+        if LEG_OFF <= t < LEG_OFF + WAIT:
+            amplitude = 0.35 + slope * (t - LEG_OFF) / (16 * PERIOD)
+            values["xi"] = 0.1 + amplitude * math.sin(2 * math.pi * t / PERIOD)
+        return values
+    write(tmp_path, state)
+    code, figures = post(tmp_path)
+    assert code == 0
+    assert figures["trial1_drift_mv"] == pytest.approx(1e3 * slope, rel=0.05)
+
+
+def test_missing_midpoint_column_fails(tmp_path):
+    write(tmp_path, names=[name for name in NAMES if name != "mid"])
+    code, figures = post(tmp_path)
+    assert code != 0
 
 
 def test_late_current_read_late(tmp_path):

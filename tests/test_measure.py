@@ -196,3 +196,27 @@ def test_elapsed_seconds_missing_fails(tmp_path):
     (tmp_path / "run.sp").write_text("* deck\n")
     with pytest.raises(measure.MeasureError):
         measure.elapsed_seconds(str(tmp_path / "run.sp"), str(tmp_path / "lock.dat"))
+
+
+@pytest.mark.parametrize("a, b", [(0.3, 0.1), (-0.1, 0.25)])
+def test_fundamental_of_known_phase(a, b):
+    # a cos + b sin reads a - jb; an offset and the second harmonic drop out over whole cycles
+    def signal(t):
+        w = 2 * math.pi * t / PERIOD
+        return 0.4 + a * math.cos(w) + b * math.sin(w) + 0.2 * math.sin(2 * w)
+    time, values = sampled(signal, 20 * PERIOD)
+    found = measure.fundamental(time, values, 4 * PERIOD, 8, PERIOD)
+    assert found.real == pytest.approx(a, abs=1e-4)
+    assert found.imag == pytest.approx(-b, abs=1e-4)
+
+
+def test_fundamental_reads_the_named_frequency():
+    # a sine at twice the frequency gives no fundamental
+    time, values = sampled(lambda t: math.sin(4 * math.pi * t / PERIOD), 20 * PERIOD)
+    assert abs(measure.fundamental(time, values, 0, 16, PERIOD)) < 1e-4
+
+
+def test_fundamental_needs_the_whole_window():
+    time, values = sampled(sine(0.3, 0.0), 10 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental(time, values, 4 * PERIOD, 8, PERIOD)

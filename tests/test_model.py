@@ -241,3 +241,64 @@ def test_core_device_read_from_the_netlist(tmp_path):
     netlist.write_text(".subckt xo_core xi xo mid vss\nX1 xo vss cap_cmim l=63u w=63u\n.ends\n")
     with pytest.raises(nerite_model.ModelError):
         nerite_model.core_device(netlist)
+
+
+# Full-drive curve
+
+def clocked_points(rneg, settle=0.3):
+    """Clocked levels at a constant Rneg up to `settle`, falling steeply above it."""
+    return [(0.025, rneg, 50e-6), (settle, rneg, 0.8e-3),
+            (1.05 * settle, rneg / 1.05 ** 20, 0.9e-3)]
+
+
+@pytest.mark.parametrize("idle,clocked", [(400.0, 250.0), (250.0, 400.0)])
+def test_start_curve_steps_at_the_clock_level(idle, clocked):
+    curve = nerite_model.start_curve(idle, clocked_points(clocked))
+    level = nerite_model.CLOCK_LEVEL
+    assert curve(1e-6) == idle
+    assert curve(0.99 * level) == idle
+    assert curve(level) == pytest.approx(clocked)
+    assert curve(0.1) == pytest.approx(clocked)
+
+
+def test_lower_clocked_rneg_delays_the_start():
+    idle, clocked, start = 400.0, 250.0, 1e-6
+    slow = nerite_model.start_curve(idle, clocked_points(clocked))
+    fast = nerite_model.start_curve(idle, clocked_points(idle))
+    t_slow = nerite_model.start_time(start, slow)
+    t_fast = nerite_model.start_time(start, fast)
+    assert t_slow > t_fast
+    # constant Rneg on both sides of the step: ln A grows linearly in each part
+    level = nerite_model.CLOCK_LEVEL
+    target = 0.9 * envelope.settled(slow)
+    assert target < 0.3
+    expected = 2 * envelope.LM * (math.log(level / start) / (idle - envelope.RM)
+                                  + math.log(target / level) / (clocked - envelope.RM))
+    assert t_slow == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("idle,points", [
+    (400.0, []),
+    (400.0, clocked_points(250.0)[:1]),
+    (400.0, [(0.015, 250.0, 30e-6)] + clocked_points(250.0)[1:]),
+    (400.0, [(0.025, math.nan, 50e-6)] + clocked_points(250.0)[1:]),
+    (math.nan, clocked_points(250.0)),
+])
+def test_start_curve_rejects_missing_or_garbled_levels(idle, points):
+    with pytest.raises(nerite_model.ModelError):
+        nerite_model.start_curve(idle, points)
+
+
+def test_staircase_leaves_no_charge_on_the_pins():
+    levels = nerite_model.FULL_LEVELS
+    pwl, ends, stop = nerite_model.staircase(levels)
+    values = [float(word) for word in pwl.split()]
+    omega = 2 * np.pi / blocks.PERIOD
+    time = np.arange(0, stop, blocks.PERIOD / 400)
+    current = np.interp(time, values[0::2], values[1::2]) * np.sin(omega * time)
+    charge = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))])
+    for end, level in zip(ends, levels):
+        window = (time >= end - 8 * blocks.PERIOD) & (time < end)
+        # a full sine moves level / omega either way; its mean must stay near zero
+        assert abs(np.mean(charge[window])) < 2e-3 * level / omega
+    assert ends[-1] == pytest.approx(stop)

@@ -7,8 +7,16 @@ E {}
 T {xo_shift: negative rail pumped from the clock, and the level-shift sink at the core's Rb midpoint} 0 -520 0 0 0.3 0.3 {}
 T {The sink's current is vdd across four rhigh units matched to the core's Rb1, so the shift across Rb1
 is a ratio of resistors times vdd. The clamp's VGS below vss and Mref's VGS above the rail cancel,
-both devices being at the same current density. Every NMOS below vss sits in one isolated p-well.} 0 -480 0 0 0.2 0.2 {}
+both devices being at the same current density. Every NMOS below vss sits in one isolated p-well.
+The pump idles while the start-up leg is on, so at full drive the rail stays near vss and the
+shift keeps xo's mean inside the DAC's headroom.} 0 -480 0 0 0.2 0.2 {}
 N 0 0 120 0 {lab=clk}
+N 0 -120 60 -120 {lab=leg_en}
+N 60 -120 120 -120 {lab=leg_en}
+N 60 -120 60 140 {lab=leg_en}
+N 60 140 180 140 {lab=leg_en}
+N 160 -90 160 -70 {lab=s1}
+N 220 0 220 110 {lab=a}
 N 120 -40 120 0 {lab=clk}
 N 120 0 120 40 {lab=clk}
 N 160 -10 160 0 {lab=a}
@@ -61,14 +69,20 @@ N 1440 70 1440 100 {lab=vneg}
 N 1580 70 1580 100 {lab=vneg}
 N 1580 -60 1580 10 {lab=mid}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=clk}
+C {ipin.sym} 0 -120 0 0 {name=p5 lab=leg_en}
 C {iopin.sym} 1580 -60 3 0 {name=p2 lab=mid}
 C {iopin.sym} 1440 -370 3 0 {name=p3 lab=vdd}
 C {iopin.sym} 1180 0 3 0 {name=p4 lab=vss}
-T {two clock phases} 110 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -40 0 0 {name=Mi1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 160 -70 0 1 {name=l1 sig_type=std_logic lab=vdd}
+T {two clock phases, held while leg_en is high} 180 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -120 0 0 {name=Mi1q l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 160 -150 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 160 -120 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -40 0 0 {name=Mi1p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 -40 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 40 0 0 {name=Mi1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 140 0 0 {name=Mi1m l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 140 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 160 70 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 160 40 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -40 0 0 {name=Mi2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -77,7 +91,8 @@ C {lab_pin.sym} 320 -40 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 40 0 0 {name=Mi2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 40 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {inverters: edges near 1 ns into 0.6 pF} 110 90 0 0 0.2 0.2 {}
+T {NOR and inverter: edges near 1 ns into 0.6 pF;
+the NOR's series PMOS pair is twice as wide} 250 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 -170 0 0 {name=Ca model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 500 230 0 0 {name=Cb model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 T {flying caps 0.6 pF: each moves
@@ -128,9 +143,9 @@ T {four units of the core's Rb1:
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 40 0 0 {name=Mref l=4u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1440 40 0 1 {name=l24 sig_type=std_logic lab=vneg}
 T {Mref: gm/ID 12 at 1.2 uA, L 4 um for matching} 1330 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 40 0 0 {name=Msink l=4u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 40 0 0 {name=Msink l=4u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 40 0 1 {name=l25 sig_type=std_logic lab=vneg}
-T {Msink: 1.8 times Mref, 2.2 uA at 1.2 V, so 0.54 V across Rb1;
+T {Msink: 1.5 times Mref, 1.8 uA at 1.2 V, so 0.45 V across Rb1;
 Vdsat 0.17 V, so mid may fall to 0.2 V above the rail} 1600 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -50 0 0 {name=l26 sig_type=std_logic lab=na}
 C {lab_pin.sym} 960 300 0 1 {name=l27 sig_type=std_logic lab=nb}

@@ -3,7 +3,7 @@ xdac ibias leg_en d0 d1 d2 d3 d4 dac_out vdd 0 xo_dac
 xpeak xi_die det rep det_rst ibias vdd 0 xo_peak
 xcomp det rep vref sample strobe cmp_out vdd 0 xo_comp
 xcore xi_die xo_die mid 0 xo_core
-xshift clk mid vdd 0 xo_shift
+xshift clk leg_en mid vdd 0 xo_shift
 xsq xi_die clk_out vdd 0 xo_squarer
 xbclk clk clk_out vdd 0 sg13g2_buf_1
 

@@ -1,7 +1,7 @@
 * model block run: xo_peak's det - rep and xo_comp's decision on one slow amplitude ramp
 * Frames of 10 cycles in the logic's order: det_rst for cycles 0 and 1, sample low from
 * cycle 4, strobe high for cycle 8. Edges come 2 ns after xi rises through its mean.
-.param period=62.5n cycles=10 measures=54 t_start=2u amp_start=0.23 amp_stop=0.41
+.param period=62.5n cycles=10 measures=36 t_start=2u amp_start=0.26 amp_stop=0.38
 .param frame={cycles*period} t_stop={t_start+measures*frame}
 .csparam t_stop={t_stop}
 vdd vdd 0 {vdd}
@@ -45,7 +45,7 @@ xload cmp_load cmp_out vdd 0 sg13g2_buf_1
 .option rshunt=1e12
 .control
 save v(xi) v(det) v(rep) v(cmp_out) v(vdd)
-tran 1n $&t_stop 0 1n
+tran 2n $&t_stop 0 2n
 wrdata @DATA@ v(xi) v(det) v(rep) v(cmp_out) v(vdd)
 .endc
 .end

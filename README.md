@@ -19,7 +19,7 @@ NERITE-CLOCK is a 16 MHz Pierce crystal oscillator for a microcontroller, built 
           buffer <-- clk_out <-- xo_squarer (AC coupled, Schmitt) <--------+
 ```
 
-Mn keeps its drain voltage at the current peak because xo sits above xi by the drop across Rb1. The current of that drop leaves the Rb midpoint through a sink in `xo_shift`, which sits on a negative rail pumped from the logic's clock buffer and clamped near -0.3 V, so the sink still works when xi's mean falls to 0 V at lock. The sink's current is vdd across four rhigh units matched to Rb1, so the shift is a ratio of resistors (0.58 to 0.59 V at the three corners). Before the clock runs, a path to vss holds the rail near zero and start-up does not need it.
+Mn keeps its drain voltage at the current peak because xo sits above xi by the drop across Rb1. The current of that drop leaves the Rb midpoint through a sink in `xo_shift`, which sits on a negative rail pumped from the logic's clock buffer and clamped near -0.3 V, so the sink still works when xi's mean falls to 0 V at lock. The sink mirrors a reference current that runs from vdd through four rhigh units matched to Rb1 and a diode-connected NMOS down to the rail, and the sink carries 1.5 times it, so the shift is 1.5 (vdd - vneg - VGS) Rb1 / (4 Runit). With the rail pumped, the clamp holds it one VGS below vss at the reference's current density, the two VGS cancel and the shift is close to 0.375 vdd: 0.463 to 0.474 V once locked at the three corners (`lock.shift_v`). The pump idles while the start-up leg is on, and a 65 kohm path then holds the rail near +0.11 V, so at full drive the shift is only about 0.25 V and xo's mean stays inside the DAC's headroom. The start-up negative resistance is therefore the same whether the squarer clocks or not. When the leg switches off, the pump takes the rail to its level within five cycles.
 
 ## Results
 
