@@ -338,7 +338,9 @@ This table keeps each finding with the run or test that covers it. A row of ``si
        can run within CI's 120 minutes.
      - serious
      - Time cuts measured before they were made, listed below, and the
-       sign-off's CPU total printed by ``.ci/run``.
+       sign-off's CPU total printed by ``.ci/run``. Not met yet: the clocked
+       Rneg runs and the settled ampcode runs added more than the cuts took
+       away (below).
      - The tally below and the total that ``.ci/cpu_total.py`` prints at
        each landing.
    * - CR21, CR22
@@ -363,76 +365,99 @@ This table keeps each finding with the run or test that covers it. A row of ``si
 CI time
 -------
 
-The tally below comes from the clean-clone ``.ci/run`` of 2026-12-25 that
-landed the model, the logic bench and the clock gate, which took 38 min 21 s
-on 8 cores. ``signoff run signoff/nerite.toml`` took 1,968 s for its rows and
-247 s for its three planted faults, and ``make test`` (341 tests, 575 s) ran
-beside it. Each run's seconds are the wall time of its run folder, with up to
-eight runs side by side and the tests beside them, which makes each run slower
-than it is alone. The whole-circuit benches simulate the extracted core and
-DAC with their fingers merged.
+The clean-clone ``.ci/run`` of 2026-12-26 that landed the clocked Rneg run,
+the pump's gating and the settled ampcode runs ran on 8 cores; its wall
+time was not kept.
+``signoff run signoff/nerite.toml`` took 3,055 s for its rows, and
+``.ci/cpu_total.py`` printed a sign-off CPU total that was not kept; the table below sums to
+about 397 CPU-minutes (the planted
+faults and the two layout configurations included). Each run's seconds run
+from its log being opened to its last file, with eight runs side by side and
+the tests beside them, which makes each run slower than it is alone.
+
+That CI run is not within its budget. The same benches ran 1.4 to 1.8 times
+slower than in the clean-clone run of 2026-12-25 on this day's machine: the
+comparator bench, which did not change, took 204 s a run against 114 to
+117 s, the dac bench 6 s against 3 to 4 s and the trip bench 122 s against
+87 to 90 s. Scaled by that, the sign-off comes to roughly 250 CPU-minutes
+against the 200 asked for, and the wall time to about 37 minutes. Two
+additions account for most of it: the clocked Rneg run in 36 places
+(24 CPU-minutes here) and the ampcode runs at 40 us (77 CPU-minutes here,
+against 23 on the earlier machine at 16 us), which the settling in Design
+failures of the core, section Amplitude-against-code runs read before xo had
+settled, needs.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Seconds each
      - CPU-minutes
+     - Longest run
    * - lock, 3 corners and 8 mismatch samples at ss_cold
      - 11
-     - 631 to 767
-     - 123.4
+     - 160.1
+     - 914 s
    * - model, 3 corners and 30 mismatch samples at ss_cold
      - 33
-     - 285 to 513 at the corners, 67 to 157 a sample
-     - 68.1
-   * - ampcode, codes 16 and 31 at 3 corners
+     - 91.3
+     - 622 s
+   * - ampcode, codes 16 and 31 at 3 corners, 40 us
      - 6
-     - 220 to 234
-     - 22.7
-   * - powerup, 3 corners with and without the clock
-     - 6
-     - 28 to 196
-     - 10.4
-   * - comparator
-     - 3
-     - 114 to 117
-     - 5.8
-   * - trip, 3 corners
-     - 3
-     - 87 to 90
-     - 4.4
-   * - logic (the model's short block runs at tt, then Icarus)
-     - 1
-     - 190
-     - 3.2
-   * - flow (stock OpenROAD flow)
-     - 1
-     - 172
-     - 2.9
-   * - dac, 3 corners and 30 samples
-     - 33
-     - 3 to 4
-     - 2.1
-   * - detector, squarer, squarer_hyst, dead, shift
-     - 18
-     - 12 to 31
-     - 5.5
+     - 77.3
+     - 798 s
    * - rneg, 3 corners at two temperatures and 30 samples
      - 36
-     - under 1
-     - 0.5
+     - 24.1
+     - 48 s
+   * - comparator
+     - 3
+     - 10.2
+     - 238 s
+   * - powerup, 3 corners with and without the clock
+     - 6
+     - 9.4
+     - 193 s
+   * - trip, 3 corners
+     - 3
+     - 6.1
+     - 125 s
+   * - flow and logic
+     - 2
+     - 6.8
+     - 225 s
+   * - dac, detector, squarer, squarer_hyst, shift, dead
+     - 51
+     - 12.1
+     - 55 s
 
-That is 249 CPU-minutes of benches. The clock gate made each lock run about a
-fifth longer than the 522 to 556 s of the landing before. The first run of
-this landing took 54 min 44 s: its trip bench still ran 30 samples of its own
-(about 40 CPU-minutes), the logic bench's table took the model's longer corner
-runs, its model fault ran at tt with the transistor comparison, and the tests
-ran after the sign-off (452 s). The spread row now reads the model's samples,
-the table and the fault take the shorter runs, and the tests run beside the
-sign-off. The lock mismatch samples still start only once the model's samples
-have been queued, so the lock bench sets the length of the run; the model
-samples take 67 to 157 s each on a loaded machine, over the minute the plan
-gave them, and a retry on the p-well diode adds about 30 s to one sample in
-ten.
+Each change below was measured before it was kept, with runs side by side
+on the same machine:
+
+- The co-simulation shell put a second kit buffer behind each of the logic's
+  11 outputs, ahead of the top level's own. Without it a lock run at tt took
+  1,113 s against 1,389 s, with the same code (16), peak (0.3166 V) and
+  supply current (158.1 uA). Kept.
+- A 1 ns step limit in the lock run took 1,068 s against 1,137 s, but tt
+  locked code 17 (0.324 V) instead of 16 (0.317 V). Not kept.
+- The lock mismatch samples at 64-cycle steps took 426 to 491 s against
+  about 830 s, but the first sample locked code 19 where 128 cycles lock 20.
+  Not kept.
+- The clocked Rneg run at 32 cycles with 0.5 ns steps took 29 s against 66 s
+  at 48 cycles with 0.25 ns steps, and moved the figure by under 0.1%. Kept.
+- The powerup run with the clock stops at 18 us instead of 25 us, and the
+  run without it takes 10 ns steps: 604 s against 929 s for the six runs,
+  with ``settle_us`` moved by under 0.01 us, ``vneg_v`` by under 0.3 mV and
+  ``rail_us`` by under 0.001 us. Kept.
+- The model's trip run reads 36 frames at 2 ns steps instead of 54 at 1 ns,
+  which saved 30 to 40 s at a corner and 5 to 10 s a sample and moved the
+  trip by under 0.7 mV. Kept. A 2 ns step in the Rneg staircase, a 1 ns step
+  in the Q = 30 comparison and shorter holds each moved model figures by 2 to
+  30% and were not kept.
+- No larger step or shorter run of the ampcode bench held its figures within
+  2 mV, and the bench was not settled at 16 us, so it now runs 40 us.
+
+The lock runs (160 CPU-minutes) and the model (91) remain the largest parts.
+The model loses about a quarter of a corner run to reruns after "timestep too
+small" (Design failures of the model, section Figures that depend on which
+solver setting ran).

@@ -48,3 +48,15 @@ the corner comes from the drain current noise of a copy of the core device,
 sized from the netlist the model runs and biased at the locked code's current
 with its drain held at 0.6 V through a 1 ohm sense resistor. At tt the corner
 is about 1.5 kHz.
+
+Figures that depend on which solver setting ran
+-----------------------------------------------
+
+A rerun after "timestep too small" uses another setting, and the figure then
+comes from a different solver tolerance. In the design runs of the model's
+start-up change at tt, 7 of about 20 long runs stopped at reltol 1e-3 and
+ran at 1e-4, which takes about 1.7 times as long. The transistor comparison
+at code 17 read a settled peak of 0.3297 V at 1e-3 and 0.3419 V at 1e-4, so
+``model.amp_error_pct`` was -1.6% or -4.1% depending on the attempt. Both lie
+inside the 10% of the agreement row. The comparison is not yet pinned to one
+setting; that would cost about a minute at each corner.

@@ -43,7 +43,7 @@ Transient benches cannot run the full crystal, whose envelope time constant (2 L
 
 ### Start-up at full drive
 
-While `rst_n` is low the start-up leg is on and the DAC sits at code 31, so the core draws its full-drive current (the 240 uA leg and 176 uA from the DAC at code 31). The core bias and the squarer bias settle 9.9 to 15.8 us after the supply ramp (extracted, CI run), and the oscillation then grows at full drive.
+While `rst_n` is low the start-up leg is on and the DAC sits at code 31, so the core draws its full-drive current (the 240 uA leg and 176 uA from the DAC at code 31). The core bias and the squarer bias settle 9.9 to 14.6 us after the supply ramp (extracted, CI run), and the oscillation then grows at full drive. While the leg is on, the negative rail's pump idles and the level shift stays near 0.26 V, so xo's mean stays inside the DAC's headroom. The negative resistance at full drive is therefore the same once the squarer clocks as at the operating point (the rneg bench's idle and clocked figures, under Results).
 
 The release of `rst_n` passes through a two-stage synchroniser on the squarer's clock, so the logic only starts counting once the oscillation gives clock edges. `wait_sel` is registered at that moment. The logic then waits one step at full drive before it switches the leg off.
 
@@ -61,7 +61,7 @@ At tt, for example, the trials are 16 (pass), 8, 12, 14 and 15 (all fail), so c 
 
 ![Lock at tt, Q = 30 crystal, wait_sel 2 (extracted, CI run)](plots/lock_tt.png)
 
-The amplitude rises by about 12 mV a code with the leg off, from 0.12 V at code 0 to 0.49 V at code 31 at tt (extracted, ampcode sweep). Code 31 reaches at least 0.459 V at every corner (extracted, CI run), so the search range covers the 0.25 to 0.40 V window with margin.
+The amplitude rises by about 12 mV a code with the leg off, from 0.12 V at code 0 to 0.49 V at code 31 at tt (extracted, ampcode sweep). Code 31 reaches at least 0.463 V at every corner, 40 us after the operating point (extracted, CI run), so the search range covers the 0.25 to 0.40 V window with margin.
 
 ![Amplitude against code at tt, Q = 30 crystal, leg off (extracted, ampcode sweep)](plots/ampcode_tt.png)
 
@@ -73,9 +73,9 @@ Once the search has finished, `locked` rises and the code holds. The strobe and 
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| locked code | 16 | 20 | 15 |
-| settled peak at `xi` | 0.317 V | 0.331 V | 0.323 V |
-| envelope ripple once locked | 0.22 mV | 0.24 mV | 0.14 mV |
+| locked code | 16 | 19 | 15 |
+| settled peak at `xi` | 0.319 V | 0.327 V | 0.327 V |
+| envelope ripple once locked | 0.23 mV | 0.21 mV | 0.17 mV |
 
 At the three crossings run outside CI (slow devices with bcs passives, fast devices with wcs passives, and fast devices at 1.08 V and 85 C) the lock bench locked codes 15, 19 and 15 with peaks of 0.341, 0.314 and 0.328 V (extracted, crossings run). Those runs used a threshold of 0.319 V and 64-cycle steps, which the CI run has since replaced with 0.314 V and 128 cycles.
 
@@ -105,7 +105,7 @@ Each search step waits 2^(`wait_sel`+5) clock cycles. The lock comes six steps a
 | 12 | 131,072 | 8.19 ms | 49.2 ms |
 | 15 | 1,048,576 | 65.5 ms | 393 ms |
 
-A step must be long enough for the amplitude to settle at the trial code, because a trial read before it settles still carries the amplitude of the code before it and the search can lock a code or two off. With the Q = 30 crystal a 32-cycle step locked code 19 at tt where 64 and 128 cycles locked code 17 (schematic, runs of the first whole circuit in the design review, finding CR5). At ss_cold an earlier clean-clone CI run with 64-cycle steps locked code 19, where `signoff sim signoff/nerite.toml lock --corner ss_cold --at wait_sel=2 --samples 0` with 128 cycles locked code 20, as the CI run here does (extracted, Crossing runs, section Search wait at ss_cold). The benches therefore run at `wait_sel` 2, which is about thirteen envelope time constants of that crystal.
+A step must be long enough for the amplitude to settle at the trial code, because a trial read before it settles still carries the amplitude of the code before it and the search can lock a code or two off. With the Q = 30 crystal a 32-cycle step locked code 19 at tt where 64 and 128 cycles locked code 17 (schematic, runs of the first whole circuit in the design review, finding CR5). At ss_cold an earlier clean-clone CI run with 64-cycle steps locked code 19, where `signoff sim signoff/nerite.toml lock --corner ss_cold --at wait_sel=2 --samples 0` with 128 cycles locked code 20 (extracted, Crossing runs, section Search wait at ss_cold). With the present design the nominal ss_cold run locks code 19 at both step lengths, but the first of the 8 mismatch samples locks code 19 at 64 cycles and code 20 at 128 (`signoff sim signoff/nerite.toml lock --corner ss_cold --samples 8 --at wait_sel=1,2`, extracted, design runs). The benches therefore run at `wait_sel` 2, which is about thirteen envelope time constants of that crystal.
 
 With the full crystal, use `wait_sel` of 11 or more. A step then lasts about eight envelope time constants of the full crystal. The least `wait_sel` that locks the settled code at each corner comes from the model:
 
@@ -113,37 +113,37 @@ With the full crystal, use `wait_sel` of 11 or more. A step then lasts about eig
 |---|---|
 | tt | 11 |
 | ss_cold | 10 |
-| ff_hot | 9 |
+| ff_hot | 8 |
 
 The model's settling error of a trial against the step length:
 
 | `wait_sel` | step | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| 9 | 1.02 ms | 30.2% | 30.1% | 24.9% |
-| 10 | 2.05 ms | 7.0% | 7.0% | 5.5% |
-| 11 | 4.10 ms | 0.41% | 0.39% | 0.28% |
-| 12 | 8.19 ms | 0.0014% | 0.0013% | 0.0008% |
+| 9 | 1.02 ms | 25.1% | 22.6% | 19.5% |
+| 10 | 2.05 ms | 5.8% | 5.2% | 4.2% |
+| 11 | 4.10 ms | 0.33% | 0.29% | 0.22% |
+| 12 | 8.19 ms | 0.0011% | 0.0009% | 0.0006% |
 
-The error is that of the reading of one trial that starts from the full-drive amplitude (about 0.76 V) at the locked code, against that code's settled peak, as the detector reads it at the end of the step (model, model run). At `wait_sel` 11 it is under 1.5 mV, a tenth of one code's step. The least `wait_sel` above depends on how close the threshold falls to a code's peak at that corner, so a part whose threshold falls closer can need one more. We recommend 11 at every corner.
+The error is that of the reading of one trial that starts from the full-drive amplitude (0.66 to 0.70 V) at the locked code, against that code's settled peak, as the detector reads it at the end of the step (model, model run). At `wait_sel` 11 it is under 1.1 mV, a tenth of one code's step. The least `wait_sel` above depends on how close the threshold falls to a code's peak at that corner, so a part whose threshold falls closer can need one more. We recommend 11 at every corner.
 
 ## Drive level and pad diode
 
-The crystal's drive level and the forward current of the `xi` pad's ESD diode to vss are printed by the lock bench (the design review, finding CR6). At full drive `xi` swings about 0.5 V below vss, so the diode can conduct into the substrate. The figures below come from the CI run with the Q = 30 crystal (extracted). That crystal has the same motional resistance and oscillates at the same frequency in the same load, so the drive level at a given amplitude is the same as with the full crystal.
+The crystal's drive level and the forward current of the `xi` pad's ESD diode to vss are printed by the lock bench (the design review, finding CR6). At full drive `xi` swings well below vss, so the diode can conduct into the substrate. The figures below come from the CI run with the Q = 30 crystal (extracted). That crystal has the same motional resistance and oscillates at the same frequency in the same load, so the drive level at a given amplitude is the same as with the full crystal.
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| drive level at full drive | 93 uW | 91 uW | 74 uW |
-| drive level once locked | 14.5 uW | 17.5 uW | 13.7 uW |
-| pad diode forward current at full drive, peak | 4.2 uA | none measurable | 9.9 uA |
+| drive level at full drive | 76 uW | 77 uW | 67 uW |
+| drive level once locked | 14.8 uW | 17.1 uW | 13.8 uW |
+| pad diode forward current at full drive, peak | 0.007 uA | none measurable | 0.72 uA |
 | pad diode forward current once locked, peak | at most 0.005 uA | at most 0.005 uA | at most 0.005 uA |
 
 The crystal must be rated for the full-drive level, which it sees during the first step. Once locked the diode current is negligible.
 
 ## Supply current
 
-Once locked the IP draws 157.8 uA at tt, 161.2 uA at ss_cold and 169.3 uA at ff_hot, over the 16 cycles after the lock (extracted, CI run). Over the last 16 cycles of the tt run, long after the negative rail has settled, it draws 157.5 uA. The specification's limit is 250 uA at tt.
+Once locked the IP draws 158.2 uA at tt, 158.6 uA at ss_cold and 168.7 uA at ff_hot, over the 16 cycles after the lock (extracted, CI run). Over the last 16 cycles of the tt run, long after the negative rail has settled, it draws 158.0 uA. The specification's limit is 250 uA at tt.
 
-The figure includes the core at the locked code with the DAC floor, the 10 uA into `ibias`, the squarer with its standard-cell load, the detector and its replica and bias, the idle comparator, the negative rail's pump with the level-shift sink and its reference (15.1 uA at tt on the shift bench alone, schematic), the clock buffer, the kit clock gate (`sg13g2_lgcp_1`, enabled by `locked` through an `sg13g2_inv_1`) and the standard cells between the logic and the analog blocks. The gate stops the logic's clock at the lock, while the negative rail's pump keeps the ungated clock (the design review, finding CR4). The lock runs show the gate passing every clock edge before the lock and none after it (extracted, CI run). The logic is co-simulated and draws no current in the bench, so the figures leave out the logic itself, which once locked is only its leakage behind the gate. The logic's own current:
+The figure includes the core at the locked code with the DAC floor, the 10 uA into `ibias`, the squarer with its standard-cell load, the detector and its replica and bias, the idle comparator, the negative rail's pump with the level-shift sink and its reference (15.2 uA at tt on the shift bench alone, schematic), the clock buffer, the kit clock gate (`sg13g2_lgcp_1`, enabled by `locked` through an `sg13g2_inv_1`) and the standard cells between the logic and the analog blocks. The gate stops the logic's clock at the lock, while the negative rail's pump keeps the ungated clock (the design review, finding CR4). The lock runs show the gate passing every clock edge before the lock and none after it (extracted, CI run). The logic is co-simulated and draws no current in the bench, so the figures leave out the logic itself, which once locked is only its leakage behind the gate. The logic's own current:
 
 | logic state | current at 1.2 V, tt | figure |
 |---|---|---|
@@ -183,9 +183,9 @@ The capacitors take most of the area. In the core, C1 and C2 fill about 26,000 o
 
 | run | command | notes |
 |---|---|---|
-| CI | `signoff run signoff/nerite.toml` in `.ci/run` on a clean clone, 2026-12-25, with the model, the logic bench and the clock gate | Lock bench at `wait_sel` 2 (128 cycles a step), threshold 0.314 V. Ended `SIGNOFF OPEN` with 47 of 49 rows met, the two misses on the pending list, and its three planted faults caught |
+| CI | `signoff run signoff/nerite.toml` in `.ci/run` on a clean clone, 2026-12-26, with the rail's pump idle while the leg is on and the clocked Rneg run | Lock bench at `wait_sel` 2 (128 cycles a step), threshold 0.314 V. Ended `SIGNOFF OPEN` with 50 of 52 rows met, the two misses on the pending list, and its three planted faults caught |
 | ampcode sweep | `signoff sim signoff/nerite.toml ampcode --corner tt --at code=0,4,8,12,16,20,24,28,31` | Amplitude against code at tt, leg off |
-| crossings | `signoff sim doc/crossings/crossings.toml lock --corner ss_cold_bcs,ff_hot_wcs,ff_hot_low --samples 0` | Threshold 0.319 V and 64-cycle steps |
+| crossings | `signoff sim doc/crossings/crossings.toml lock --corner ss_cold_bcs,ff_hot_wcs,ff_hot_low --samples 0` | Threshold 0.314 V and 128-cycle steps, as in CI |
 | blocks | `signoff run signoff/xo_core.toml` and `signoff run signoff/xo_dac.toml` | DRC, LVS and the block rows, `SIGNOFF PASS` |
 | model | the model bench of the CI run (tt, ss_cold and ff_hot, and 30 mismatch samples at ss_cold), which `signoff sim signoff/nerite.toml model` repeats figure for figure, and `signoff sim doc/crossings/crossings.toml model --corner ss_hot_low` (slow devices, 1.08 V, 85 C, 30 samples) | The logic bench of the CI run takes the model's short block runs at tt for its table, then runs 114 cases and the reset bench in Icarus |
 
@@ -195,22 +195,24 @@ Figures are given as tt, ss_cold and ff_hot. A stretch row is printed and gates 
 
 | row (figure) | limit | tt | ss_cold | ff_hot | source | run | status |
 |---|---|---|---|---|---|---|---|
-| Rneg at full drive, 1.08 V, -40 / 85 C (`rneg.rneg_ohm`) | at least 400 ohm | 730 / 582 | 686 / 539 | 767 / 624 | extracted | CI | met |
-| Rneg, least of 30 mismatch samples (`rneg.rneg_ohm`) | at least 400 ohm | | 681 | | extracted | CI | met |
+| Rneg at full drive, 1.08 V, -40 / 85 C, the lesser of idle and clocked (`rneg.rneg_ohm`) | at least 400 ohm | 731 / 579 | 693 / 537 | 770 / 626 | extracted | CI | met |
+| Rneg at the operating point, rail idle (`rneg.rneg_idle_ohm`), -40 / 85 C | printed | 735 / 585 | 693 / 544 | 770 / 626 | extracted | CI | |
+| Rneg with the squarer clocking, 50 uA at 16 MHz in the arm (`rneg.rneg_clocked_ohm`), -40 / 85 C | printed | 731 / 579 | 694 / 537 | 773 / 626 | extracted | CI | |
+| Rneg, least of 30 mismatch samples (`rneg.rneg_ohm`) | at least 400 ohm | | 689 | | extracted | CI | met |
 | Locks a code, tt alone (`lock.locked`) | 1 | 1 | | | extracted | CI | met |
-| Settled peak at `xi`, tt alone (`lock.peak_v`) | 0.25 to 0.40 V | 0.317 | | | extracted | CI | met |
+| Settled peak at `xi`, tt alone (`lock.peak_v`) | 0.25 to 0.40 V | 0.319 | | | extracted | CI | met |
 | Locks a code (`lock.locked`) | 1 | 1 | 1 | 1 | extracted | CI | met |
-| Settled peak at `xi` (`lock.peak_v`) | 0.25 to 0.40 V | 0.317 | 0.331 | 0.323 | extracted | CI | met |
-| Supply current once locked (`lock.idd_ua`) | at most 250 uA at tt | 157.8 | 161.2 | 169.3 | extracted | CI | met |
+| Settled peak at `xi` (`lock.peak_v`) | 0.25 to 0.40 V | 0.319 | 0.327 | 0.327 | extracted | CI | met |
+| Supply current once locked (`lock.idd_ua`) | at most 250 uA at tt | 158.2 | 158.6 | 168.7 | extracted | CI | met |
 | Squarer duty cycle at 0.25 / 0.40 V (`squarer.duty_pct`) | 45 to 55% | 50.7 / 50.6 | 51.5 / 51.2 | 49.5 / 49.5 | schematic | CI | met |
-| Bias settling after the supply ramp (`powerup.settle_us`) | at most 100 us | 9.9 | 15.8 | 9.9 | extracted | CI | met |
+| Bias settling after the supply ramp (`powerup.settle_us`) | at most 100 us | 9.9 | 14.6 | 9.9 | extracted | CI | met |
 | Ringing with the motional arm removed (`powerup.ring_mv`) | at most 10 mV | 0.0 | 0.0 | 0.0 | extracted | CI | met |
 | Model against transistors, settled peak, Q = 30 (`model.amp_error_pct`) | at most 10% at tt | -1.9 | | | model | model | met |
-| Phase noise at 1 kHz, full crystal, Leeson estimate (`model.pn_1k_dbc`) | at most -135 dBc/Hz (stretch) | -141.9 | -141.4 | -141.8 | model | model | stretch |
-| 90% of the full-drive amplitude, full crystal (`model.t90_ms`) | at most 3 ms (stretch) | 1.54 | 1.69 | 1.51 | model | model | stretch |
-| Power-up to locked, full crystal (`model.cal_ms`) | printed (stretch) | 25.4 | 25.3 | 25.4 | model | model | stretch |
-| Sigma of the locked code, 30 mismatch samples, full crystal (`model.locked_code`) | printed (stretch) | | 1.31 (codes 18 to 24) | | model | model | stretch |
-| Share of 30 mismatch samples with the locked peak in 0.25 to 0.40 V (`model.peak_ok`) | printed (stretch) | | 1.00 (30 of 30, 0.296 to 0.365 V) | | model | model | stretch |
+| Phase noise at 1 kHz, full crystal, Leeson estimate (`model.pn_1k_dbc`) | at most -135 dBc/Hz (stretch) | -142.0 | -141.4 | -141.9 | model | model | stretch |
+| 90% of the full-drive amplitude, full crystal, clocked start-up curve (`model.t90_ms`) | at most 3 ms (stretch) | 1.63 | 1.61 | 1.64 | model | model | stretch |
+| Power-up to locked, full crystal (`model.cal_ms`) | printed (stretch) | 25.3 | 25.3 | 25.4 | model | model | stretch |
+| Sigma of the locked code, 30 mismatch samples, full crystal (`model.locked_code`) | printed (stretch) | | 1.47 (codes 18 to 24) | | model | model | stretch |
+| Share of 30 mismatch samples with the locked peak in 0.25 to 0.40 V (`model.peak_ok`) | printed (stretch) | | 1.00 (30 of 30, 0.292 to 0.356 V) | | model | model | stretch |
 | Self-checking bench of the logic around the model (`logic.failures`) | 0 | 0 | | | model table at tt, RTL in Icarus | CI | met |
 | Outputs known after reset in Icarus (`logic.x_outputs`) | 0 | 0 | | | RTL in Icarus | CI | met |
 | Routing violations, stock flow (`flow.route_violations`) | 0 | 0 | | | routed netlist | CI | met |
@@ -225,21 +227,24 @@ These rows are the project's own. They hold the budgets that the specification r
 
 | row (figure) | limit | tt | ss_cold | ff_hot | source | run | status |
 |---|---|---|---|---|---|---|---|
-| Peak at code 31, leg off (`ampcode.peak_v`) | at least 0.45 V | 0.494 | 0.459 | 0.477 | extracted | CI | met |
-| Core device's least VDS at code 16 (`ampcode.mn_vds_min`) | at least 0.1 V | 0.392 | 0.453 | 0.292 | extracted | CI | met |
-| DAC floor's least VSD at code 16 (`ampcode.dac_vsd_min`) | at least 0.2 V | 0.408 | 0.249 | 0.601 | extracted | CI | met |
-| Envelope ripple once locked (`lock.ripple_mv`) | at most 5 mV | 0.22 | 0.24 | 0.14 | extracted | CI | met |
+| Peak at code 31, leg off, 40 us after the operating point (`ampcode.peak_v`) | at least 0.45 V | 0.497 | 0.463 | 0.470 | extracted | CI | met |
+| Core device's least VDS at code 16 (`ampcode.mn_vds_min`) | at least 0.1 V | 0.334 | 0.445 | 0.219 | extracted | CI | met |
+| DAC's least VSD at code 16, every source in use (`ampcode.dac_vsd_min`) | at least 0.2 V | 0.440 | 0.246 | 0.641 | extracted | CI | met |
+| The same at code 31 | at least 0.2 V | 0.468 | 0.285 | 0.646 | extracted | CI | met |
+| DAC's least VSD at full drive, floor, leg and every bit, idle and clocked, 1.08 V, -40 / 85 C (`rneg.dac_vsd_min_v`) | at least 0.2 V | 0.328 / 0.390 | 0.279 / 0.336 | 0.376 / 0.443 | extracted | CI | met |
+| Shift of xo's mean above the Rb midpoint's once locked (`lock.shift_v`) | 0.40 to 0.75 V | 0.473 | 0.463 | 0.474 | extracted | CI | met |
+| Cycles from the leg switching off until the rail settles (`lock.rail_settle_cycles`) | at most 32 | 3 | 4 | 3 | extracted | CI | met |
+| Envelope ripple once locked (`lock.ripple_mv`) | at most 5 mV | 0.23 | 0.21 | 0.17 | extracted | CI | met |
 | Step length at `wait_sel` 2 (`lock.wait_cycles`) | 128 cycles | 128 | | | extracted | CI | met |
 | Every one of 8 mismatch samples locks (`lock.locked`) | 1 | | 1 | | extracted | CI | met |
-| Settled peak of those 8 samples, codes 18 to 22 (`lock.peak_v`) | 0.25 to 0.40 V | | 0.310 to 0.354 | | extracted | CI | met |
-| Supply current over the last 16 cycles (`lock.idd_late_ua`) | at most 250 uA at tt | 157.5 | | | extracted | CI | met |
-| Negative rail once locked (`lock.vneg_v`) | -0.5 to -0.2 V | -0.327 | -0.365 | -0.269 | extracted | CI | met |
-| Level shift across Rb1, mid at 0.1 V (`shift.shift_v`) | 0.40 to 0.75 V | 0.593 | 0.584 | 0.592 | schematic | CI | met |
-| Negative rail, clock running (`shift.vneg_v`) | -0.5 to -0.2 V | -0.325 | -0.365 | -0.264 | schematic | CI | met |
-| Pump and sink reference current (`shift.idd_ua`) | at most 25 uA | 15.1 | 11.2 | 18.7 | schematic | CI | met |
-| Rail after the supply ramp, no clock (`powerup.vneg_v`) | -0.05 to 0.2 V | 0.130 | 0.114 | 0.136 | extracted | CI | met |
-| Rail at 80% of its level, clock running (`powerup.rail_us`) | at most 100 us | 10.0 | 10.9 | 8.3 | extracted | CI | met |
-| Rail at the end of that run (`powerup.vneg_v`) | -0.5 to -0.2 V | -0.328 | -0.366 | -0.270 | extracted | CI | met |
+| Settled peak of those 8 samples, codes 18 to 20 (`lock.peak_v`) | 0.25 to 0.40 V | | 0.315 to 0.341 | | extracted | CI | met |
+| Supply current over the last 16 cycles (`lock.idd_late_ua`) | at most 250 uA at tt | 158.0 | | | extracted | CI | met |
+| Negative rail once locked (`lock.vneg_v`) | -0.5 to -0.2 V | -0.331 | -0.369 | -0.276 | extracted | CI | met |
+| Negative rail, clock running, mid at 0.1 V (`shift.vneg_v`) | -0.5 to -0.2 V | -0.330 | -0.369 | -0.271 | schematic | CI | met |
+| Pump and sink reference current (`shift.idd_ua`) | at most 25 uA | 15.2 | 11.3 | 18.8 | schematic | CI | met |
+| Rail after the supply ramp, no clock (`powerup.vneg_v`) | -0.05 to 0.2 V | 0.116 | 0.100 | 0.125 | extracted | CI | met |
+| Rail at 80% of its level, clock running, leg off (`powerup.rail_us`) | at most 100 us | 10.1 | 11.5 | 8.4 | extracted | CI | met |
+| Rail at the end of that run (`powerup.vneg_v`) | -0.5 to -0.2 V | -0.332 | -0.369 | -0.277 | extracted | CI | met |
 | DAC least step between codes (`dac.min_step_lsb`) | at least 0.5 LSB | 1.000 | 0.999 | 1.000 | extracted DAC | CI | met |
 | DAC least step, worst of 30 mismatch samples | at least 0.5 LSB | | 0.900 | | extracted DAC | CI | met |
 | DAC code 31 current against 176 uA (`dac.i31_err_pct`) | within 10% | -0.2 | -1.7 | +0.8 | extracted DAC | CI | met |
@@ -254,19 +259,19 @@ These rows are the project's own. They hold the budgets that the specification r
 | Kickback on rep (`comparator.kick_mv`) | at most 15 mV | 9.5 | 7.1 | 12.2 | schematic | CI | met |
 | Trip amplitude of detector and comparator (`comparator.amp_trip_v`) | 0.299 to 0.331 V | 0.313 | 0.319 | 0.311 | schematic | CI | met |
 | Trip amplitude on one slow ramp (`trip.amp_trip_v`) | 0.299 to 0.331 V | 0.315 | 0.318 | 0.314 | schematic | CI | met |
-| Sigma of the trip over 30 mismatch samples, from the model's trip block run in each (`model.trip_v`) | at most 6 mV | | 15.9 | | schematic blocks, model run | model | **not met** |
+| Sigma of the trip over 30 mismatch samples, from the model's trip block run in each (`model.trip_v`) | at most 6 mV | | 16.1 | | schematic blocks, model run | model | **not met** |
 
 The CI run met the hysteresis goal, and its recorded results do not give the ratio itself.
 
 ### Yield at 1.08 V
 
-The transistor-level mismatch runs at ss_cold (slow devices, 1.08 V, -40 C) give these counts (extracted, CI run). Every one of the 30 Rneg samples is at least 400 ohm, the least being 681 ohm. Every one of the 8 lock samples locks, at codes 18 to 22 with peaks of 0.310 to 0.354 V.
+The transistor-level mismatch runs at ss_cold (slow devices, 1.08 V, -40 C) give these counts (extracted, CI run). Every one of the 30 Rneg samples is at least 400 ohm, the least being 689 ohm, the lesser of the idle and clocked figures. Every one of the 8 lock samples locks, at codes 18 to 20 with peaks of 0.315 to 0.341 V.
 
-The model's yield over its mismatch samples at both ends of the temperature range, with the full crystal, slow devices and wcs passives (model, model run: ss_cold in CI's corners, and the crossing ss_hot_low at 85 C). Rneg is the small-signal value at full drive, and the peak is the settled peak at the code the search locks:
+The model's yield over its mismatch samples at both ends of the temperature range, with the full crystal, slow devices and wcs passives (model, model run: ss_cold in CI's corners, and the crossing ss_hot_low at 85 C, which ran on the design before the pump's gating and the mirror ratio of 1.5 and was not repeated). Rneg is the small-signal value at full drive, and the peak is the settled peak at the code the search locks:
 
 | 1.08 V | samples | Rneg at least 400 ohm | locked peak 0.25 to 0.40 V | both |
 |---|---|---|---|---|
-| -40 C | 30 | 30 (least 681 ohm) | 30 (0.296 to 0.365 V) | 30 |
+| -40 C | 30 | 30 (least 689 ohm) | 30 (0.292 to 0.356 V) | 30 |
 | 85 C | 30 | 30 (least 537 ohm) | 30 (0.290 to 0.337 V) | 30 |
 
 ### Not met
@@ -274,6 +279,6 @@ The model's yield over its mismatch samples at both ends of the temperature rang
 Two rows are not met:
 
 - The detector's crest error is at most 16.2 mV (ff_hot) over 0.25 to 0.40 V against 6 mV, and up to 23.1 mV at the crossings (schematic, CI run and crossing runs). The follower's gate-source voltage at the crest grows by nUT for every e-fold of amplitude, and no fixed current ratio cancels that at every temperature. Three attempts are recorded in Design failures of xo_peak and xo_comp, section Three attempts on the detector rows. Meeting the row needs a replica current that grows with the amplitude, which has not been tried. The trip amplitude, which is what the search uses, still lies inside its 0.299 to 0.331 V window at every corner.
-- The sigma of the trip amplitude over mismatch at ss_cold is 15.9 mV against 6 mV, with a mean of 0.317 V over 30 samples, from the trip block run that the model makes in each sample with 5 mV frames (schematic detector and comparator, model run). The trip bench's own 1 mV ramp gave 13.8 mV over 29 of 30 samples in the CI run. The comparator alone accounts for 7.6 mV, about twice the 3.9 mV its input pair was sized for. Three resized comparators gave 7.85, 6.15 and 5.16 mV, and the last, which meets the row, breaks the comparator's trip error and kickback rows, so the schematic is unchanged (Design failures of xo_peak and xo_comp, section Three attempts on the trip spread). The trip bench itself stopped in one sample of 30 with "timestep too small" on the p-well diode of a follower, a different one with each step setting tried, and now runs its three corners only (Design failures of xo_peak and xo_comp, sections Trip spread over mismatch and Trip samples stopping on the p-well diode). The 8 lock samples at ss_cold all lock inside the peak window.
+- The sigma of the trip amplitude over mismatch at ss_cold is 16.1 mV against 6 mV, with a mean of 0.317 V over 30 samples, from the trip block run that the model makes in each sample with 5 mV frames (schematic detector and comparator, model run). The trip bench's own 1 mV ramp gave 13.8 mV over 29 of 30 samples in the CI run. The comparator alone accounts for 7.6 mV, about twice the 3.9 mV its input pair was sized for. Three resized comparators gave 7.85, 6.15 and 5.16 mV, and the last, which meets the row, breaks the comparator's trip error and kickback rows, so the schematic is unchanged (Design failures of xo_peak and xo_comp, section Three attempts on the trip spread). The trip bench itself stopped in one sample of 30 with "timestep too small" on the p-well diode of a follower, a different one with each step setting tried, and now runs its three corners only (Design failures of xo_peak and xo_comp, sections Trip spread over mismatch and Trip samples stopping on the p-well diode). The 8 lock samples at ss_cold all lock inside the peak window.
 
 Every part of the specification is built. The model, the logic's bench around it and the clock gate came last, and four planted faults (two in circuits, one of which moves a model figure, one in the DAC layout and one in the logic) are each caught by the sign-off.
