@@ -32,13 +32,15 @@ xq xi_pin xo_pin xtal_q30
 
 * xo's mean settles through the Rb network with a time constant near 9 us at ss_cold, so the
 * run lasts 40 us: at 16 us the DAC's least VSD at code 16 still read 50 mV high there.
-* Steps of 0.5 ns against 0.25 ns moved the peak by about 2 mV.
-.option method=gear reltol=1e-4
+* Trapezoidal steps of 1 ns, which add no numerical damping to the crystal, run a fifth faster
+* than Gear's 0.5 ns steps and read within 1.9 mV of them at codes 16 and 31 at the three
+* corners; against Gear at 0.25 ns (tt and ss_cold, code 16) both lie within 2.3 mV.
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(vdd) v(xi_die) v(xo_die) v(xdut.xdac.nfloor) i(vdd)
 + v(xdut.xdac.nb0) v(xdut.xdac.nb1) v(xdut.xdac.nb2) v(xdut.xdac.nb3) v(xdut.xdac.nb4)
-tran 0.5n 40u 35u 0.5n
+tran 1n 40u 35u 1n
 linearize v(vdd) v(xi_die) v(xo_die) v(xdut.xdac.nfloor) i(vdd)
 + v(xdut.xdac.nb0) v(xdut.xdac.nb1) v(xdut.xdac.nb2) v(xdut.xdac.nb3) v(xdut.xdac.nb4)
 wrdata ampcode.dat v(vdd) v(xi_die) v(xo_die) v(xdut.xdac.nfloor) i(vdd)

@@ -39,10 +39,12 @@ Whole circuit
 -------------
 
 The figures below are from the design in which the rail's pump in
-``xo_shift`` idles while the start-up leg is on. They come from ``signoff sim
+``xo_shift`` idles while the start-up leg is on and the level-shift sink
+mirrors its reference at 1.5. They come from ``signoff sim
 doc/crossings/crossings.toml lock --corner ss_cold_bcs,ff_hot_wcs,ff_hot_low
---samples 0 -j 3``, with the bench's own threshold of 0.314 V and
-``wait_sel`` 2 (128-cycle waits). Each corner took about 870 s on one core.
+--samples 0 -j 3`` of 2026-12-26, with the bench's own threshold of 0.314 V
+and ``wait_sel`` 2 (128-cycle waits). Each corner took 516 to 553 s on one
+core.
 
 .. list-table::
    :header-rows: 1
@@ -52,77 +54,92 @@ doc/crossings/crossings.toml lock --corner ss_cold_bcs,ff_hot_wcs,ff_hot_low
      - ff_hot_wcs
      - ff_hot_low
    * - Locked code
-     - 15
+     - 14
      - 18
      - 15
    * - Peak at xi once locked
-     - 0.337 V
-     - 0.305 V
-     - 0.328 V
+     - 0.327 V
+     - 0.308 V
+     - 0.330 V
    * - Supply current once locked
-     - 142.0 uA
-     - 183.0 uA
+     - 138.4 uA
+     - 183.2 uA
      - 154.3 uA
    * - Negative rail once locked
-     - -0.280 V
-     - -0.351 V
-     - -0.229 V
+     - -0.290 V
+     - -0.355 V
+     - -0.235 V
    * - Envelope ripple
-     - 0.17 mV
-     - 0.18 mV
-     - 0.20 mV
+     - 0.15 mV
+     - 0.31 mV
+     - 0.19 mV
    * - Shift of xo above the Rb midpoint once locked
-     - 0.495 V
-     - 0.658 V
-     - 0.452 V
+     - 0.397 V
+     - 0.542 V
+     - 0.376 V
    * - Rail settling after the leg switches off
      - 5 cycles
      - 3 cycles
      - 3 cycles
 
-The search locks inside the window at every crossing, and every lock row of
-the sign-off configuration holds there. The tightest are the rail and the
-shift at the fast, hot, 1.08 V crossing, 29 mV inside the -0.2 V bound and
-52 mV above the 0.4 V floor. The rail settles well inside the 32 cycles that
-the first trial allows before its hold capacitor is cleared. With fast
-devices and high passives at 1.32 V the search locks code 18, and its peak of
-0.305 V lies 6 mV above that crossing's trip of 0.299 V (trip bench, below).
+The search locks inside the window at every crossing, and the lock rows of
+the sign-off configuration hold there but one: the shift row
+(``shift_level``, at least 0.4 V) misses at two crossings, by 3 mV with slow
+devices and low passives (0.397 V) and by 24 mV with fast devices, low
+passives and 1.08 V (0.376 V). The sink's mirror ratio went from 1.8 to 1.5
+so that xo's mean leaves the DAC its headroom at ss_cold, and low passives
+lower the shift with it. The row's floor stands for Mn's drain headroom at
+code 31, and the ampcode runs below show what the shift leaves there. The
+rail with fast devices and low passives at 1.08 V is 35 mV inside its -0.2 V
+bound. With fast devices and high passives at 1.32 V the search locks code
+18, and its peak of 0.308 V lies 9 mV above that crossing's trip of
+0.299 V (trip bench, below).
 
-The fast, hot, 1.08 V crossing is where Mn has the least drain headroom,
-because xi's mean is lowest there and the rail is shallowest.
-``signoff sim doc/crossings/crossings.toml ampcode --corner ff_hot_low
---samples 0`` gives:
+The two crossings with the lowest shift are where Mn and the DAC have the
+least headroom. ``signoff sim doc/crossings/crossings.toml ampcode --corner
+ff_hot_low,ss_cold_bcs --at code=16,31 --samples 0`` (trapezoidal 1 ns
+steps, 40 us) gives:
 
 .. list-table::
    :header-rows: 1
 
-   * - Code
+   * - Corner, code
      - Peak at xi
      - Mn's least VDS
-     - DAC floor's least VSD
-   * - 16
-     - 0.339 V
-     - 0.177 V
-     - 0.464 V
-   * - 31
+     - DAC's least VSD
+   * - ff_hot_low, 16
+     - 0.334 V
+     - 0.126 V
+     - 0.471 V
+   * - ff_hot_low, 31
      - 0.472 V
-     - 0.017 V
-     - 0.446 V
+     - 0.014 V
+     - 0.433 V
+   * - ss_cold_bcs, 16
+     - 0.353 V
+     - 0.279 V
+     - 0.302 V
+   * - ss_cold_bcs, 31
+     - 0.523 V
+     - 0.024 V
+     - 0.309 V
 
-Code 31 clears 0.45 V and code 16 keeps Mn's drain above its 0.1 V budget.
-This table comes from the earlier design, whose pump still ran while the leg
-was on, and has not been rerun since the pump's gating.
+Code 31 clears 0.45 V, code 16 keeps Mn's drain above its 0.1 V budget (by
+26 mV at ff_hot_low) and the DAC's sources keep 0.3 V and more, so the
+ampcode rows hold at both crossings even where the shift row misses. At
+code 31 Mn's drain dips into triode at the bottom of the swing at both, as
+it did with the 1.8 ratio (0.017 V at ff_hot_low).
 
 Changed blocks
 --------------
 
 ``signoff sim doc/crossings/crossings.toml rneg shift dac --corner
-ss_cold_bcs,ff_hot_wcs,ff_hot_low,ss_hot_low --samples 0 -j 2`` (165 s).
-The rneg bench runs each corner at 1.08 V and at -40 and 85 C, as its rows
-ask. It gives an idle figure (AC at the operating point) and a clocked one (a
-50 uA, 16 MHz drive with the squarer clocking), and the rows take the lesser
-of the two. The search is held in reset there, so the leg is on and the pump
-idles in both states.
+ss_cold_bcs,ff_hot_wcs,ff_hot_low,ss_hot_low --samples 0 -j 2`` of
+2026-12-26. The rneg bench runs each corner at 1.08 V and at -40 and 85 C,
+as its rows ask. It gives an idle figure (AC at the operating point) and a
+clocked one (a 50 uA, 16 MHz drive with the squarer clocking), and the rows
+take the lesser of the two. The search is held in reset there, so the leg is
+on and the pump idles in both states.
 
 .. list-table::
    :header-rows: 1
@@ -133,32 +150,32 @@ idles in both states.
      - ff_hot_low
      - ss_hot_low
    * - Rneg at full drive, 1.08 V, -40 C, idle / clocked (rneg)
-     - 769 / 767 ohm
-     - 697 / 690 ohm
-     - 767 / 769 ohm
-     - 686 / 686 ohm
+     - 777 / 776 ohm
+     - 699 / 692 ohm
+     - 770 / 773 ohm
+     - 693 / 694 ohm
    * - Rneg at full drive, 1.08 V, 85 C, idle / clocked (rneg)
-     - 626 / 622 ohm
-     - 543 / 537 ohm
-     - 624 / 624 ohm
-     - 539 / 533 ohm
+     - 631 / 628 ohm
+     - 544 / 539 ohm
+     - 626 / 626 ohm
+     - 544 / 537 ohm
    * - DAC's least VSD at full drive, -40 / 85 C (rneg)
-     - 0.238 / 0.307 V
-     - 0.338 / 0.405 V
-     - 0.336 / 0.411 V
-     - 0.236 / 0.301 V
+     - 0.277 / 0.338 V
+     - 0.380 / 0.441 V
+     - 0.376 / 0.443 V
+     - 0.279 / 0.336 V
    * - Level shift with mid at 0.1 V (shift)
-     - 0.492 V
-     - 0.680 V
-     - 0.470 V
-     - 0.539 V
+     - 0.397 V
+     - 0.559 V
+     - 0.389 V
+     - 0.438 V
    * - Negative rail (shift)
-     - -0.277 V
-     - -0.351 V
-     - -0.224 V
-     - -0.327 V
+     - -0.287 V
+     - -0.355 V
+     - -0.231 V
+     - -0.332 V
    * - Pump and reference supply current (shift)
-     - 10.3 uA
+     - 10.2 uA
      - 21.2 uA
      - 14.3 uA
      - 13.1 uA
@@ -173,15 +190,14 @@ idles in both states.
      - 175.6 uA
      - 174.1 uA
 
-Every row holds at the crossings. The clocked Rneg lies within 7 ohm of the
-idle one, and the least is 533 ohm, slow and hot. The DAC's least VSD at full
-drive comes from the clocked state everywhere and is smallest with slow
-devices at -40 C (0.236 V against 0.2 V). The rail with fast devices and low
-passives at 1.08 V is 24 mV inside its -0.2 V bound. The shift is largest
-with fast devices and high passives at 1.32 V, where the DAC has the most
-headroom. Because the rneg rows fix the supply and the temperature, the rneg
-figures of ``ff_hot_low`` and ``ss_hot_low`` are those of the CI corners
-``ff_hot`` and ``ss_cold``.
+Every rneg, rail, supply and DAC row holds at the crossings. The clocked
+Rneg lies within 7 ohm of the idle one, and the least is 537 ohm, slow and
+hot. The DAC's least VSD at full drive comes from the clocked state
+everywhere and is smallest with slow devices at -40 C (0.277 V against
+0.2 V). The shift bench's figure, which has no row of its own, lies below
+0.4 V at the same two crossings as the lock run's. Because the rneg rows fix
+the supply and the temperature, the rneg figures of ``ff_hot_low`` and
+``ss_hot_low`` are those of the CI corners ``ff_hot`` and ``ss_cold``.
 
 The detector and comparator changed in the revision before the pump's
 gating (threshold 0.314 V, ``signoff sim

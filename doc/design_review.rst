@@ -338,11 +338,12 @@ This table keeps each finding with the run or test that covers it. A row of ``si
        can run within CI's 120 minutes.
      - serious
      - Time cuts measured before they were made, listed below, and the
-       sign-off's CPU total printed by ``.ci/run``. Not met yet: the clocked
+       sign-off's CPU total printed by ``.ci/run``. Not met: the clocked
        Rneg runs and the settled ampcode runs added more than the cuts took
-       away (below).
-     - The tally below and the total that ``.ci/cpu_total.py`` prints at
-       each landing.
+       away, and no tried setting of the lock runs, the largest part, kept
+       their codes (below).
+     - Open, ``ci_time`` in ``signoff/pending``, with the tally below and
+       the total that ``.ci/cpu_total.py`` prints at each landing.
    * - CR21, CR22
      - Bypass would keep the logic clocked and let ``clk_fail`` turn on full
        drive with no crystal.
@@ -365,27 +366,15 @@ This table keeps each finding with the run or test that covers it. A row of ``si
 CI time
 -------
 
-The clean-clone ``.ci/run`` of 2026-12-26 that landed the clocked Rneg run,
-the pump's gating and the settled ampcode runs ran on 8 cores; its wall
-time was not kept.
-``signoff run signoff/nerite.toml`` took 3,055 s for its rows, and
-``.ci/cpu_total.py`` printed a sign-off CPU total that was not kept; the table below sums to
-about 397 CPU-minutes (the planted
-faults and the two layout configurations included). Each run's seconds run
-from its log being opened to its last file, with eight runs side by side and
-the tests beside them, which makes each run slower than it is alone.
+@FINAL@
 
-That CI run is not within its budget. The same benches ran 1.4 to 1.8 times
-slower than in the clean-clone run of 2026-12-25 on this day's machine: the
-comparator bench, which did not change, took 204 s a run against 114 to
-117 s, the dac bench 6 s against 3 to 4 s and the trip bench 122 s against
-87 to 90 s. Scaled by that, the sign-off comes to roughly 250 CPU-minutes
-against the 200 asked for, and the wall time to about 37 minutes. Two
-additions account for most of it: the clocked Rneg run in 36 places
-(24 CPU-minutes here) and the ampcode runs at 40 us (77 CPU-minutes here,
-against 23 on the earlier machine at 16 us), which the settling in Design
-failures of the core, section Amplitude-against-code runs read before xo had
-settled, needs.
+Before the cuts below, ``signoff run signoff/nerite.toml`` on this day's
+machine (8 cores, AMD EPYC, run alone) took 2,152 s and
+``.ci/cpu_total.py build/signoff/nerite`` printed 256.2 CPU-minutes in 156
+runs. Each run's seconds run from its log being opened to its last file,
+with up to eight runs side by side. The clean-clone CI of the same design on
+an earlier machine, which ran the same benches 1.4 to 1.8 times slower, had
+summed to about 397 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -396,40 +385,41 @@ settled, needs.
      - Longest run
    * - lock, 3 corners and 8 mismatch samples at ss_cold
      - 11
-     - 160.1
-     - 914 s
+     - 102.3
+     - 589 s
    * - model, 3 corners and 30 mismatch samples at ss_cold
      - 33
-     - 91.3
-     - 622 s
+     - 62.7
+     - 396 s
    * - ampcode, codes 16 and 31 at 3 corners, 40 us
      - 6
-     - 77.3
-     - 798 s
+     - 44.2
+     - 448 s
    * - rneg, 3 corners at two temperatures and 30 samples
      - 36
-     - 24.1
-     - 48 s
-   * - comparator
-     - 3
-     - 10.2
-     - 238 s
-   * - powerup, 3 corners with and without the clock
-     - 6
-     - 9.4
-     - 193 s
-   * - trip, 3 corners
-     - 3
-     - 6.1
-     - 125 s
+     - 12.3
+     - 24 s
+   * - comparator, powerup and trip
+     - 12
+     - 15.5
+     - 113 s
+   * - planted faults
+     - 5
+     - 7.1
+     - 228 s
    * - flow and logic
      - 2
-     - 6.8
-     - 225 s
+     - 5.1
+     - 172 s
    * - dac, detector, squarer, squarer_hyst, shift, dead
      - 51
-     - 12.1
-     - 55 s
+     - 7.0
+     - 26 s
+
+A 10 us lock run at tt (``rusage all``) spent 85.8 s of its 96.0 s of
+analysis loading the devices and 3.7 s factoring its 853 equations, over
+40,478 time points of which 7,942 were rejected. The time goes into the
+transistor models at every step, so only fewer steps or fewer runs save it.
 
 Each change below was measured before it was kept, with runs side by side
 on the same machine:
@@ -440,24 +430,61 @@ on the same machine:
   supply current (158.1 uA). Kept.
 - A 1 ns step limit in the lock run took 1,068 s against 1,137 s, but tt
   locked code 17 (0.324 V) instead of 16 (0.317 V). Not kept.
-- The lock mismatch samples at 64-cycle steps took 426 to 491 s against
-  about 830 s, but the first sample locked code 19 where 128 cycles lock 20.
-  Not kept.
 - The clocked Rneg run at 32 cycles with 0.5 ns steps took 29 s against 66 s
   at 48 cycles with 0.25 ns steps, and moved the figure by under 0.1%. Kept.
 - The powerup run with the clock stops at 18 us instead of 25 us, and the
   run without it takes 10 ns steps: 604 s against 929 s for the six runs,
   with ``settle_us`` moved by under 0.01 us, ``vneg_v`` by under 0.3 mV and
   ``rail_us`` by under 0.001 us. Kept.
-- The model's trip run reads 36 frames at 2 ns steps instead of 54 at 1 ns,
-  which saved 30 to 40 s at a corner and 5 to 10 s a sample and moved the
-  trip by under 0.7 mV. Kept. A 2 ns step in the Rneg staircase, a 1 ns step
-  in the Q = 30 comparison and shorter holds each moved model figures by 2 to
-  30% and were not kept.
-- No larger step or shorter run of the ampcode bench held its figures within
-  2 mV, and the bench was not settled at 16 us, so it now runs 40 us.
+- The model's trip run takes 2 ns steps instead of 1 ns, which moved the
+  trip by under 0.7 mV. Kept. Its corner ramp was also cut from 54 frames
+  (0.23 to 0.41 V) to 36 (0.26 to 0.38 V), which saved 30 to 40 s at a
+  corner, but then the planted comparator fault's trip near 0.24 V fell
+  below the ramp and the model stopped with an error instead of failing
+  ``model_trip`` (faults group of ``signoff run signoff/nerite.toml`` on
+  2026-12-26). The corner ramp now spans 0.20 to 0.41 V in 63 frames, where
+  the fault's trip reads 0.230 V at ff_hot and 0.237 V at tt (``signoff sim
+  signoff/nerite.toml model --corner ff_hot,tt --samples 0`` on a patched
+  copy) and the design's trips are those of the shorter ramp to 0.01 mV.
+  The corner trip run takes 45 to 57 s. A 2 ns step in the Rneg staircase, a
+  1 ns step in the Q = 30 comparison and shorter holds each moved model
+  figures by 2 to 30% and were not kept.
+- The ampcode bench was not settled at 16 us, so it runs 40 us. No larger
+  Gear step held its figures: at ss_cold, code 16, reltol 1e-3 took 311 s
+  against 447 s but moved Mn's least VDS by -10.6 mV and the DAC's least VSD
+  by +7.6 mV, and 1 ns steps took 406 s and moved Mn's VDS by +4.8 mV.
+- The ampcode bench with trapezoidal steps of 1 ns instead of Gear steps of
+  0.5 ns: 332 to 373 s against 434 to 448 s at codes 16 and 31 at the three
+  corners, every figure within 1.9 mV. Against Gear at 0.25 ns (tt and
+  ss_cold, code 16: peaks 0.3186 and 0.2933 V) Gear at 0.5 ns read the peak
+  1.9 and 1.7 mV high and the trapezoidal run 2.3 and 2.2 mV high, Mn's VDS
+  1.4 and 1.4 mV against 0.7 and 0.5 mV high, the DAC's VSD 0.5 and 0.6 mV
+  against 0.3 and 0.2 mV low. Kept: about 8 CPU-minutes.
+- KLU in place of the default solver: a lock run at tt took 545 s against
+  542 s and the ampcode run above 448 s against 447 s, with the same figures
+  to five digits. Not kept.
+- Trapezoidal steps of 1 ns in the lock run: 385 s against 545 s at ss_cold
+  with the same code (19) and a peak within 0.5 mV, but an envelope ripple of
+  0.71 mV against 0.21 mV, and the tt run stopped on "timestep too small" in
+  the xi pad's diode at 35.3 us. With some backward Euler mixed in (``xmu``
+  0.45 and 0.30) the runs took 413 to 540 s and locked codes 21 to 31, the
+  numerical damping eating the amplitude, and ``xmu`` 0.30 stopped at tt.
+  Not kept.
+- The lock mismatch samples at 64-cycle waits (``wait_sel`` 1): 302 to 331 s
+  against about 560 s. Samples 2 to 8 locked the codes of the 128-cycle runs,
+  but sample 1 locked code 19 (0.330 V) where 128 cycles lock 20 (0.341 V),
+  as a run of the earlier design had also found. Not kept.
+- Trapezoidal steps of 2 ns in the model's Rneg staircase: each Rneg deck of
+  a sample took 12 to 16 s against 27 to 34 s, and against Gear at 0.5 ns on
+  two samples the locked peak lay within 0.7 mV where Gear at 1 ns lay within
+  1.9 mV. But at the corners 5 of 12 decks stopped on "timestep too small"
+  and were rerun, the ss_cold and ff_hot runs took 274 and 249 s against
+  304 and 269 s (with the 18 trip frames that came back, above; the tt run
+  was stopped before its end), and at ss_cold the locked peak moved by 4.0 mV and
+  the full-drive peak by 8.8 mV with no finer run to say which is nearer.
+  Not kept.
 
-The lock runs (160 CPU-minutes) and the model (91) remain the largest parts.
+The lock runs (102 CPU-minutes) and the model (63) remain the largest parts.
 The model loses about a quarter of a corner run to reruns after "timestep too
 small" (Design failures of the model, section Figures that depend on which
 solver setting ran).

@@ -60,3 +60,18 @@ at code 17 read a settled peak of 0.3297 V at 1e-3 and 0.3419 V at 1e-4, so
 ``model.amp_error_pct`` was -1.6% or -4.1% depending on the attempt. Both lie
 inside the 10% of the agreement row. The comparison is not yet pinned to one
 setting; that would cost about a minute at each corner.
+
+Planted comparator fault outside the trip ramp
+----------------------------------------------
+
+To save time at each corner the model's trip ramp was cut from 0.23 to
+0.41 V (54 frames) to 0.26 to 0.38 V (36 frames). The planted fault that
+halves one input device of the comparator moves the trip to about 0.24 V,
+below the shorter ramp, so the model stopped with "the trip lies outside the
+amplitude ramp" and ``model_trip`` gave no value instead of failing: the
+faults group of ``signoff run signoff/nerite.toml`` of 2026-12-26 failed.
+Cause: a cut that narrowed what the corner run can measure, measured for
+time and for the figure at the nominal design only. Fix: the corner ramp
+spans 0.20 to 0.41 V in 63 frames (the 2 ns step stays), so the fault's
+trip, 0.230 V at ff_hot on a patched copy, lies inside it with room; a
+sample's ramp keeps 0.26 to 0.38 V.

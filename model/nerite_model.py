@@ -36,8 +36,11 @@ READ_CYCLES = 8
 SMALL_AMPLITUDE = 1e-3
 
 # trip run: frames of 10 cycles, 3.3 mV apart at a corner and 5 mV apart in a sample
-TRIP = {"cycles": 10, "measures": 36, "t_start": 2e-6, "amp_start": 0.26, "amp_stop": 0.38}
-SAMPLE_TRIP = dict(TRIP, measures=24)
+# The corner ramp spans 0.20 to 0.41 V so that a trip well outside the window is still found
+# and judged (a ramp of 0.26 to 0.38 V turned the planted comparator fault's trip near 0.23 V
+# into an error instead of a failed row); a sample's ramp spans the window's neighbourhood.
+TRIP = {"cycles": 10, "measures": 63, "t_start": 2e-6, "amp_start": 0.20, "amp_stop": 0.41}
+SAMPLE_TRIP = dict(TRIP, measures=24, amp_start=0.26, amp_stop=0.38)
 
 WAIT_SEL = 11
 # the logic counts once the squarer gives clean edges: twice its 10 mV hysteresis limit

@@ -1,7 +1,7 @@
 * model block run: xo_peak's det - rep and xo_comp's decision on one slow amplitude ramp
 * Frames of 10 cycles in the logic's order: det_rst for cycles 0 and 1, sample low from
 * cycle 4, strobe high for cycle 8. Edges come 2 ns after xi rises through its mean.
-.param period=62.5n cycles=10 measures=36 t_start=2u amp_start=0.26 amp_stop=0.38
+.param period=62.5n cycles=10 measures=63 t_start=2u amp_start=0.20 amp_stop=0.41
 .param frame={cycles*period} t_stop={t_start+measures*frame}
 .csparam t_stop={t_stop}
 vdd vdd 0 {vdd}

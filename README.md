@@ -106,7 +106,7 @@ The search at tt, from the lock bench of that run, and the amplitude against cod
 
 ![Amplitude against code at tt](doc/plots/ampcode_tt.png)
 
-The amplitude rises by about 12 mV a code, from 0.12 V at code 0 to 0.49 V at code 31, and Mn's drain stays above 0.1 V up to code 28 at tt.
+The amplitude rises by about 12 mV a code, from 0.12 V at code 0 to 0.50 V at code 31, and Mn's drain stays above 0.1 V up to code 28 at tt.
 
 ### Layout
 

@@ -61,7 +61,7 @@ At tt, for example, the trials are 16 (pass), 8, 12, 14 and 15 (all fail), so c 
 
 ![Lock at tt, Q = 30 crystal, wait_sel 2 (extracted, CI run)](plots/lock_tt.png)
 
-The amplitude rises by about 12 mV a code with the leg off, from 0.12 V at code 0 to 0.49 V at code 31 at tt (extracted, ampcode sweep). Code 31 reaches at least 0.463 V at every corner, 40 us after the operating point (extracted, CI run), so the search range covers the 0.25 to 0.40 V window with margin.
+The amplitude rises by about 12 mV a code with the leg off, from 0.12 V at code 0 to 0.50 V at code 31 at tt (extracted, ampcode sweep). Code 31 reaches at least 0.463 V at every corner, 40 us after the operating point (extracted, CI run), so the search range covers the 0.25 to 0.40 V window with margin.
 
 ![Amplitude against code at tt, Q = 30 crystal, leg off (extracted, ampcode sweep)](plots/ampcode_tt.png)
 
@@ -77,7 +77,7 @@ Once the search has finished, `locked` rises and the code holds. The strobe and 
 | settled peak at `xi` | 0.319 V | 0.327 V | 0.327 V |
 | envelope ripple once locked | 0.23 mV | 0.21 mV | 0.17 mV |
 
-At the three crossings run outside CI (slow devices with bcs passives, fast devices with wcs passives, and fast devices at 1.08 V and 85 C) the lock bench locked codes 15, 19 and 15 with peaks of 0.341, 0.314 and 0.328 V (extracted, crossings run). Those runs used a threshold of 0.319 V and 64-cycle steps, which the CI run has since replaced with 0.314 V and 128 cycles.
+At the three crossings run outside CI (slow devices with bcs passives, fast devices with wcs passives, and fast devices at 1.08 V and 85 C) the lock bench locked codes 14, 18 and 15 with peaks of 0.327, 0.308 and 0.330 V, with the benches' threshold of 0.314 V and 128-cycle steps (extracted, crossings run of 2026-12-26). The shift of xo above the Rb midpoint once locked is 0.397 V and 0.376 V at the first and third of those crossings, below the 0.4 V floor of the shift row, which holds at the CI corners; at those crossings the ampcode runs still read code 31 at 0.472 V and above, Mn's least drain voltage at code 16 at 0.126 V and above, and the DAC's least source-drain voltage at 0.302 V and above (extracted, crossings run, Crossing runs, section Whole circuit).
 
 The model's locked code with the full crystal, and its spread over mismatch, are given under Results.
 
