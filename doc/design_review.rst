@@ -445,7 +445,7 @@ on the same machine:
   2026-12-26). The corner ramp now spans 0.20 to 0.41 V in 63 frames, where
   the fault's trip reads 0.230 V at ff_hot and 0.237 V at tt (``signoff sim
   signoff/nerite.toml model --corner ff_hot,tt --samples 0`` on a patched
-  copy) and the design's trips are those of the shorter ramp to 0.01 mV.
+  copy) and the design's trips are those of the shorter ramp within 0.03 mV.
   The corner trip run takes 45 to 57 s. A 2 ns step in the Rneg staircase, a
   1 ns step in the Q = 30 comparison and shorter holds each moved model
   figures by 2 to 30% and were not kept.
