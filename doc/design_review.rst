@@ -366,7 +366,16 @@ This table keeps each finding with the run or test that covers it. A row of ``si
 CI time
 -------
 
-@FINAL@
+The clean-clone ``.ci/run`` of 2026-12-26 (empty HOME) that landed the
+trapezoidal ampcode runs and the restored trip ramp passed in 2,259 s
+(37 min 39 s) on 8 cores, with ``make test`` (400 tests, 628.6 s) beside the
+sign-off and the drawn blocks' configurations beside the specification's.
+``.ci/cpu_total.py`` printed a sign-off CPU total of 270.4 CPU-minutes in
+171 runs: lock 109.0 (11 runs, longest 703 s), model 70.7, ampcode 33.7,
+rneg 17.7, the rest 39.4. The tests running beside it made each run slower
+than in the run alone below (lock 6,537 CPU-s against 6,140). The total is
+above the about 200 CPU-minutes that CI's budget asks for, and stays open
+as ``ci_time`` in ``signoff/pending``.
 
 Before the cuts below, ``signoff run signoff/nerite.toml`` on this day's
 machine (8 cores, AMD EPYC, run alone) took 2,152 s and

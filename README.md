@@ -61,11 +61,11 @@ The project's own rows, from the same run:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| Peak at code 31, leg off, 40 us after the operating point (`ampcode.peak_v`) | at least 0.45 V | 0.497 | 0.463 | 0.470 | met |
-| Mn's least VDS at code 16 (`ampcode.mn_vds_min`) | at least 0.1 V | 0.334 | 0.445 | 0.219 | met |
-| DAC's least source-drain voltage at code 16, every source in use (`ampcode.dac_vsd_min`) | at least 0.2 V | 0.440 | 0.246 | 0.641 | met |
-| The same at code 31 | at least 0.2 V | 0.468 | 0.285 | 0.646 | met |
-| xo's mean over the last 5 us of those runs, code 16 / 31 (`ampcode.xo_drift_mv`) | | +2.5 / +3.0 | +4.6 / +8.8 | -0.9 / -8.0 | |
+| Peak at code 31, leg off, 40 us after the operating point (`ampcode.peak_v`) | at least 0.45 V | 0.497 | 0.464 | 0.472 | met |
+| Mn's least VDS at code 16 (`ampcode.mn_vds_min`) | at least 0.1 V | 0.333 | 0.444 | 0.219 | met |
+| DAC's least source-drain voltage at code 16, every source in use (`ampcode.dac_vsd_min`) | at least 0.2 V | 0.440 | 0.247 | 0.641 | met |
+| The same at code 31 | at least 0.2 V | 0.469 | 0.286 | 0.646 | met |
+| xo's mean over the last 5 us of those runs, code 16 / 31 (`ampcode.xo_drift_mv`) | | +2.3 / +1.9 | +4.7 / +9.7 | -1.2 / -6.8 | |
 | DAC's least source-drain voltage at full drive, floor, leg and every bit, the lesser of idle and clocked, 1.08 V, -40 C / 85 C (`rneg.dac_vsd_min_v`) | at least 0.2 V | 0.328 / 0.390 | 0.279 / 0.336 | 0.376 / 0.443 | met |
 | Shift of xo's mean above the Rb midpoint's once locked, last 16 cycles (`lock.shift_v`) | 0.40 to 0.75 V | 0.473 | 0.463 | 0.474 | met |
 | Cycles from the leg switching off until the rail settles (`lock.rail_settle_cycles`) | at most 32 | 3 | 4 | 3 | met |
@@ -96,7 +96,7 @@ The project's own rows, from the same run:
 | Amplitude at which detector and comparator trip (`comparator.amp_trip_v`) | 0.299 to 0.331 V | 0.313 | 0.319 | 0.311 | met |
 | Trip amplitude on one slow ramp (`trip.amp_trip_v`) | 0.299 to 0.331 V | 0.315 | 0.318 | 0.314 | met |
 | Sigma of the trip over 30 mismatch samples, ss_cold, from the model's trip block run in each sample (`model.trip_v`) | at most 6 mV (18 mV at 3 sigma) | | 16.1 (model) | | missed (pending) |
-| Lock run wall time, one ngspice thread, eight runs and the tests side by side (`lock.run_s`) | | 869 s | 866 s | 909 s | |
+| Lock run wall time, one ngspice thread, eight runs and the tests side by side (`lock.run_s`) | | 680 s | 671 s | 700 s | |
 
 The drive level and the xi pad diode's forward current (design review CR6) come from the same lock runs. The crystal's motional resistance takes 76, 77 and 67 uW at full drive and 14.8, 17.1 and 13.8 uW once locked (tt, ss_cold, ff_hot). The pad diode to vss conducts 0.72 uA at its peak at full drive at ff_hot, where xi swings furthest below vss, 0.007 uA at tt, nothing measurable at ss_cold, and at most 0.005 uA once locked.
 
@@ -137,7 +137,7 @@ Tests:
 
     make test
 
-`.ci/run` installs what it needs, builds everything from source (netlists, gm/ID tables, the co-simulated logic, both layouts and their extracted netlists), runs `signoff run` on every configuration in `signoff/` (`nerite.toml` for the specification, `xo_core.toml` and `xo_dac.toml` for the drawn blocks), prints the sign-off's CPU total (`.ci/cpu_total.py`, the seconds of every simulator run, each on one thread), prints `signoff/pending` and runs `make test` beside the sign-off. The runs at the crossings of the corners use `doc/crossings/crossings.toml` with `signoff sim` outside CI.
+`.ci/run` installs what it needs, builds everything from source (netlists, gm/ID tables, the co-simulated logic, both layouts and their extracted netlists), runs `signoff run` on every configuration in `signoff/` (`nerite.toml` for the specification, `xo_core.toml` and `xo_dac.toml` for the drawn blocks), prints the sign-off's CPU total (`.ci/cpu_total.py`, the seconds of every simulator run, each on one thread), prints `signoff/pending` and runs `make test` beside the sign-off. The clean-clone run of 2026-12-26 took 37 min 39 s on 8 cores and printed a sign-off CPU total of 270.4 CPU-minutes, above the about 200 that a 2-core machine could run within CI's 120 minutes; that gap is listed as `ci_time` in `signoff/pending`, and the measured attempts to close it are in the design review, section CI time. The runs at the crossings of the corners use `doc/crossings/crossings.toml` with `signoff sim` outside CI.
 
 ## Ports
 

@@ -61,7 +61,7 @@ At tt, for example, the trials are 16 (pass), 8, 12, 14 and 15 (all fail), so c 
 
 ![Lock at tt, Q = 30 crystal, wait_sel 2 (extracted, CI run)](plots/lock_tt.png)
 
-The amplitude rises by about 12 mV a code with the leg off, from 0.12 V at code 0 to 0.50 V at code 31 at tt (extracted, ampcode sweep). Code 31 reaches at least 0.463 V at every corner, 40 us after the operating point (extracted, CI run), so the search range covers the 0.25 to 0.40 V window with margin.
+The amplitude rises by about 12 mV a code with the leg off, from 0.12 V at code 0 to 0.50 V at code 31 at tt (extracted, ampcode sweep). Code 31 reaches at least 0.464 V at every corner, 40 us after the operating point (extracted, CI run), so the search range covers the 0.25 to 0.40 V window with margin.
 
 ![Amplitude against code at tt, Q = 30 crystal, leg off (extracted, ampcode sweep)](plots/ampcode_tt.png)
 
@@ -183,9 +183,9 @@ The capacitors take most of the area. In the core, C1 and C2 fill about 26,000 o
 
 | run | command | notes |
 |---|---|---|
-| CI | `signoff run signoff/nerite.toml` in `.ci/run` on a clean clone, 2026-12-26, with the rail's pump idle while the leg is on and the clocked Rneg run | Lock bench at `wait_sel` 2 (128 cycles a step), threshold 0.314 V. Ended `SIGNOFF OPEN` with 50 of 52 rows met, the two misses on the pending list, and its three planted faults caught |
-| ampcode sweep | `signoff sim signoff/nerite.toml ampcode --corner tt --at code=0,4,8,12,16,20,24,28,31` | Amplitude against code at tt, leg off |
-| crossings | `signoff sim doc/crossings/crossings.toml lock --corner ss_cold_bcs,ff_hot_wcs,ff_hot_low --samples 0` | Threshold 0.314 V and 128-cycle steps, as in CI |
+| CI | `signoff run signoff/nerite.toml` in `.ci/run` on a clean clone, 2026-12-26, with the rail's pump idle while the leg is on, the clocked Rneg run and the ampcode runs at trapezoidal 1 ns steps | Lock bench at `wait_sel` 2 (128 cycles a step), threshold 0.314 V. Ended `SIGNOFF OPEN` with 50 of 52 rows met, the two misses on the pending list, and its three planted faults caught |
+| ampcode sweep | `signoff sim signoff/nerite.toml ampcode --corner tt --at code=0,4,8,12,16,20,24,28,31` | Amplitude against code at tt, leg off; 2026-12-26, trapezoidal 1 ns steps as in CI |
+| crossings | `signoff sim doc/crossings/crossings.toml lock --corner ss_cold_bcs,ff_hot_wcs,ff_hot_low --samples 0` | Threshold 0.314 V and 128-cycle steps, as in CI; 2026-12-26, with the rneg, shift, dac and ampcode runs of Crossing runs |
 | blocks | `signoff run signoff/xo_core.toml` and `signoff run signoff/xo_dac.toml` | DRC, LVS and the block rows, `SIGNOFF PASS` |
 | model | the model bench of the CI run (tt, ss_cold and ff_hot, and 30 mismatch samples at ss_cold), which `signoff sim signoff/nerite.toml model` repeats figure for figure, and `signoff sim doc/crossings/crossings.toml model --corner ss_hot_low` (slow devices, 1.08 V, 85 C, 30 samples) | The logic bench of the CI run takes the model's short block runs at tt for its table, then runs 114 cases and the reset bench in Icarus |
 
@@ -227,10 +227,10 @@ These rows are the project's own. They hold the budgets that the specification r
 
 | row (figure) | limit | tt | ss_cold | ff_hot | source | run | status |
 |---|---|---|---|---|---|---|---|
-| Peak at code 31, leg off, 40 us after the operating point (`ampcode.peak_v`) | at least 0.45 V | 0.497 | 0.463 | 0.470 | extracted | CI | met |
-| Core device's least VDS at code 16 (`ampcode.mn_vds_min`) | at least 0.1 V | 0.334 | 0.445 | 0.219 | extracted | CI | met |
-| DAC's least VSD at code 16, every source in use (`ampcode.dac_vsd_min`) | at least 0.2 V | 0.440 | 0.246 | 0.641 | extracted | CI | met |
-| The same at code 31 | at least 0.2 V | 0.468 | 0.285 | 0.646 | extracted | CI | met |
+| Peak at code 31, leg off, 40 us after the operating point (`ampcode.peak_v`) | at least 0.45 V | 0.497 | 0.464 | 0.472 | extracted | CI | met |
+| Core device's least VDS at code 16 (`ampcode.mn_vds_min`) | at least 0.1 V | 0.333 | 0.444 | 0.219 | extracted | CI | met |
+| DAC's least VSD at code 16, every source in use (`ampcode.dac_vsd_min`) | at least 0.2 V | 0.440 | 0.247 | 0.641 | extracted | CI | met |
+| The same at code 31 | at least 0.2 V | 0.469 | 0.286 | 0.646 | extracted | CI | met |
 | DAC's least VSD at full drive, floor, leg and every bit, idle and clocked, 1.08 V, -40 / 85 C (`rneg.dac_vsd_min_v`) | at least 0.2 V | 0.328 / 0.390 | 0.279 / 0.336 | 0.376 / 0.443 | extracted | CI | met |
 | Shift of xo's mean above the Rb midpoint's once locked (`lock.shift_v`) | 0.40 to 0.75 V | 0.473 | 0.463 | 0.474 | extracted | CI | met |
 | Cycles from the leg switching off until the rail settles (`lock.rail_settle_cycles`) | at most 32 | 3 | 4 | 3 | extracted | CI | met |
