@@ -372,8 +372,9 @@ trapezoidal ampcode runs and the restored trip ramp passed in 2,259 s
 sign-off and the drawn blocks' configurations beside the specification's.
 ``.ci/cpu_total.py`` printed a sign-off CPU total of 270.4 CPU-minutes in
 171 runs: lock 109.0 (11 runs, longest 703 s), model 70.7, ampcode 33.7,
-rneg 17.7, the rest 39.4. The tests running beside it made each run slower
-than in the run alone below (lock 6,537 CPU-s against 6,140). The total is
+rneg 17.7, the rest 39.4. Its runs were slower than those of the run
+alone below, with the tests and the blocks' configurations beside them
+(lock 6,537 CPU-s against 6,140, model 4,239 against 3,761). The total is
 above the about 200 CPU-minutes that CI's budget asks for, and stays open
 as ``ci_time`` in ``signoff/pending``.
 
