@@ -340,8 +340,8 @@ This table keeps each finding with the run or test that covers it. A row of ``si
      - Time cuts measured before they were made, listed below, and the
        sign-off's CPU total printed by ``.ci/run``. Not met: the clocked
        Rneg runs and the settled ampcode runs added more than the cuts took
-       away, and no tried setting of the lock runs, the largest part, kept
-       their codes (below).
+       away, and no tried setting of the lock runs, the largest part, both
+       saved time and kept their codes (below).
      - Open, ``ci_time`` in ``signoff/pending``, with the tally below and
        the total that ``.ci/cpu_total.py`` prints at each landing.
    * - CR21, CR22
@@ -449,7 +449,7 @@ on the same machine:
 - The model's trip run takes 2 ns steps instead of 1 ns, which moved the
   trip by under 0.7 mV. Kept. Its corner ramp was also cut from 54 frames
   (0.23 to 0.41 V) to 36 (0.26 to 0.38 V), which saved 30 to 40 s at a
-  corner, but then the planted comparator fault's trip near 0.24 V fell
+  corner, but then the planted comparator fault's trip, 0.23 to 0.24 V, fell
   below the ramp and the model stopped with an error instead of failing
   ``model_trip`` (faults group of ``signoff run signoff/nerite.toml`` on
   2026-12-26). The corner ramp now spans 0.20 to 0.41 V in 63 frames, where
@@ -462,14 +462,16 @@ on the same machine:
 - The ampcode bench was not settled at 16 us, so it runs 40 us. No larger
   Gear step held its figures: at ss_cold, code 16, reltol 1e-3 took 311 s
   against 447 s but moved Mn's least VDS by -10.6 mV and the DAC's least VSD
-  by +7.6 mV, and 1 ns steps took 406 s and moved Mn's VDS by +4.8 mV.
+  by +7.6 mV, and 1 ns steps (with KLU, which saves nothing, below) took
+  406 s and moved Mn's VDS by +4.8 mV.
 - The ampcode bench with trapezoidal steps of 1 ns instead of Gear steps of
   0.5 ns: 332 to 373 s against 434 to 448 s at codes 16 and 31 at the three
   corners, every figure within 1.9 mV. Against Gear at 0.25 ns (tt and
   ss_cold, code 16: peaks 0.3186 and 0.2933 V) Gear at 0.5 ns read the peak
   1.9 and 1.7 mV high and the trapezoidal run 2.3 and 2.2 mV high, Mn's VDS
   1.4 and 1.4 mV against 0.7 and 0.5 mV high, the DAC's VSD 0.5 and 0.6 mV
-  against 0.3 and 0.2 mV low. Kept: about 8 CPU-minutes.
+  against 0.3 and 0.2 mV low. Kept: the six runs took 2,022 CPU-s in the
+  CI run against 2,652 in the run alone before it, about 10 CPU-minutes.
 - KLU in place of the default solver: a lock run at tt took 545 s against
   542 s and the ampcode run above 448 s against 447 s, with the same figures
   to five digits. Not kept.
@@ -485,9 +487,11 @@ on the same machine:
   but sample 1 locked code 19 (0.330 V) where 128 cycles lock 20 (0.341 V),
   as a run of the earlier design had also found. Not kept.
 - Trapezoidal steps of 2 ns in the model's Rneg staircase: each Rneg deck of
-  a sample took 12 to 16 s against 27 to 34 s, and against Gear at 0.5 ns on
-  two samples the locked peak lay within 0.7 mV where Gear at 1 ns lay within
-  1.9 mV. But at the corners 5 of 12 decks stopped on "timestep too small"
+  a sample took 12 to 16 s against 27 to 45 s (one took 39 s with a rerun
+  after "timestep too small"). Against Gear at 0.5 ns on two samples the
+  trapezoidal run read the locked code's peak within 0.7 mV, where Gear at
+  1 ns read it 0.9 and 1.9 mV low, so that sample 1 locked code 21 under
+  Gear at 1 ns and code 20 under the other two. But at the corners 5 of 12 decks stopped on "timestep too small"
   and were rerun, the ss_cold and ff_hot runs took 274 and 249 s against
   304 and 269 s (with the 18 trip frames that came back, above; the tt run
   was stopped before its end), and at ss_cold the locked peak moved by 4.0 mV and

@@ -66,7 +66,7 @@ Planted comparator fault outside the trip ramp
 
 To save time at each corner the model's trip ramp was cut from 0.23 to
 0.41 V (54 frames) to 0.26 to 0.38 V (36 frames). The planted fault that
-halves one input device of the comparator moves the trip to about 0.24 V,
+halves one input device of the comparator moves the trip to 0.23 to 0.24 V,
 below the shorter ramp, so the model stopped with "the trip lies outside the
 amplitude ramp" and ``model_trip`` gave no value instead of failing: the
 faults group of ``signoff run signoff/nerite.toml`` of 2026-12-26 failed.

@@ -251,7 +251,7 @@ These rows are the project's own. They hold the budgets that the specification r
 | The same, 30 mismatch samples | within 10% | | -3.3 to -0.6 | | extracted DAC | CI | met |
 | Dead crystal: locked, code, leg on (`dead.locked`, `dead.code`, `dead.leg_on`) | 0, 31, 1 | 0, 31, 1 | 0, 31, 1 | 0, 31, 1 | extracted | CI | met |
 | Squarer hysteresis at `xi` (`squarer_hyst.hyst_mv`) | at most 10 mV | 4.8 | 7.7 | 4.3 | schematic | CI | met |
-| Hysteresis over rms input noise, estimate from `.noise` (goal) | at least 10 | | | | schematic | CI | met |
+| Hysteresis over rms input noise, estimate from `.noise` (goal, `squarer_noise_margin`) | at least 10 | 128, one figure over the corners | | | schematic | CI | met |
 | Detector gain (`detector.gain`) | 0.8 to 1.05 | 0.846 | 0.864 | 0.817 | schematic | CI | met |
 | Detector crest error, 0.25 to 0.40 V (`detector.crest_err_mv`) | at most 6 mV | 11.5 | 15.9 | 16.2 | schematic | CI | **not met** |
 | Detector error 16 cycles after a fall / rise of `xi`'s mean | at most 5 mV | 0.5 / 0.7 | 4.1 / 4.2 | 1.2 / 1.3 | schematic | CI | met |
@@ -261,7 +261,7 @@ These rows are the project's own. They hold the budgets that the specification r
 | Trip amplitude on one slow ramp (`trip.amp_trip_v`) | 0.299 to 0.331 V | 0.315 | 0.318 | 0.314 | schematic | CI | met |
 | Sigma of the trip over 30 mismatch samples, from the model's trip block run in each (`model.trip_v`) | at most 6 mV | | 16.1 | | schematic blocks, model run | model | **not met** |
 
-The CI run met the hysteresis goal, and its recorded results do not give the ratio itself.
+The CI run printed the hysteresis goal as one figure over the three corners, `squarer_noise_margin=128.01`.
 
 ### Yield at 1.08 V
 
@@ -281,4 +281,4 @@ Two rows are not met:
 - The detector's crest error is at most 16.2 mV (ff_hot) over 0.25 to 0.40 V against 6 mV, and up to 23.1 mV at the crossings (schematic, CI run and crossing runs). The follower's gate-source voltage at the crest grows by nUT for every e-fold of amplitude, and no fixed current ratio cancels that at every temperature. Three attempts are recorded in Design failures of xo_peak and xo_comp, section Three attempts on the detector rows. Meeting the row needs a replica current that grows with the amplitude, which has not been tried. The trip amplitude, which is what the search uses, still lies inside its 0.299 to 0.331 V window at every corner.
 - The sigma of the trip amplitude over mismatch at ss_cold is 16.1 mV against 6 mV, with a mean of 0.317 V over 30 samples, from the trip block run that the model makes in each sample with 5 mV frames (schematic detector and comparator, model run). The trip bench's own 1 mV ramp gave 13.8 mV over 29 of 30 samples in the CI run. The comparator alone accounts for 7.6 mV, about twice the 3.9 mV its input pair was sized for. Three resized comparators gave 7.85, 6.15 and 5.16 mV, and the last, which meets the row, breaks the comparator's trip error and kickback rows, so the schematic is unchanged (Design failures of xo_peak and xo_comp, section Three attempts on the trip spread). The trip bench itself stopped in one sample of 30 with "timestep too small" on the p-well diode of a follower, a different one with each step setting tried, and now runs its three corners only (Design failures of xo_peak and xo_comp, sections Trip spread over mismatch and Trip samples stopping on the p-well diode). The 8 lock samples at ss_cold all lock inside the peak window.
 
-Every part of the specification is built. The model, the logic's bench around it and the clock gate came last, and four planted faults (two in circuits, one of which moves a model figure, one in the DAC layout and one in the logic) are each caught by the sign-off.
+Not every part of the specification is built yet. `signoff/pending` lists the clock-failure detector (`clock_failure`), the bypass input (`bypass`) and a macro whose top level holds no loose kit cells (`one_copy_of_every_device`), which the review of the drawn core found missing, and the CI time that the sign-off still exceeds (`ci_time`). Four planted faults (two in circuits, one of which moves a model figure, one in the DAC layout and one in the logic) are each caught by the sign-off.
